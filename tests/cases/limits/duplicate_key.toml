@@ -1,0 +1,9 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 3.3
+vdd = 2.7
+temp = 27
