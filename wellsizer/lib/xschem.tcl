@@ -1,0 +1,135 @@
+# xschem schematics and symbols from device lists, netlisted with the kit's xschemrc
+
+package require Tcl 8.6
+package provide wellsizer::xschem 0.1
+
+namespace eval ::wellsizer::xschem {
+    # Pin positions of the kit symbols used, as drawn in sg13g2_pr
+    variable pins {
+        npn13G2 {C {20 -30} B {-20 0} E {20 30} S {20 0}}
+        cap_cmim {c0 {0 -30} c1 {0 30}}
+        rppd {P {0 -30} M {0 30}}
+        inductor3 {LA {0 -30} LC {-40 0} LB {0 30} B {30 30}}
+    }
+    variable spacing 160
+}
+
+proc ::wellsizer::xschem::fail {message} {
+    return -code error -errorcode {WELLSIZER XSCHEM} "xschem: $message"
+}
+
+# xschem wants its own header first, so the generator is named inside it
+proc ::wellsizer::xschem::header {command} {
+    return "v {xschem version=3.4.5 file_version=1.2 generated_by=\"$command; do not edit\"}"
+}
+
+# devices: {name symbol nets properties} where nets follow the symbol's pin order
+proc ::wellsizer::xschem::schematic {command ports devices} {
+    variable pins
+    variable spacing
+    set lines [list [header $command]]
+    lappend lines "G {}" "K {}" "V {}" "S {}" "E {}"
+
+    # ports
+    set y -200
+    foreach {port direction} $ports {
+        set symbol [dict get {in ipin.sym out opin.sym inout iopin.sym} $direction]
+        lappend lines "C {$symbol} -200 $y 0 0 {name=p_$port lab=$port}"
+        incr y 20
+    }
+
+    # devices with a net label on every pin
+    set x 0
+    set count 0
+    foreach device $devices {
+        lassign $device name symbol nets properties
+        if {![dict exists $pins $symbol]} {
+            fail "no pin map for the kit symbol $symbol"
+        }
+        set map [dict get $pins $symbol]
+        if {[llength $nets] != [dict size $map]} {
+            fail "$name: $symbol has [dict size $map] pins, got [llength $nets] nets"
+        }
+        lappend lines "C {sg13g2_pr/$symbol.sym} $x 0 0 0 {name=$name $properties}"
+        foreach net $nets {pin place} $map {
+            lassign $place dx dy
+            lappend lines "C {lab_pin.sym} [expr {$x + $dx}] $dy 0 0 {name=l[incr count] lab=$net}"
+        }
+        incr x $spacing
+    }
+    return [join $lines \n]\n
+}
+
+# A box symbol: ports on the left, outputs on the right
+proc ::wellsizer::xschem::symbol {command ports} {
+    set left {}
+    set right {}
+    foreach {port direction} $ports {
+        if {$direction eq "out"} {
+            lappend right $port
+        } else {
+            lappend left $port
+        }
+    }
+    set rows [expr {max([llength $left], [llength $right])}]
+    set height [expr {20 * $rows + 20}]
+    set lines [list [header $command]]
+    lappend lines "G {}"
+    lappend lines "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}"
+    lappend lines "V {}" "S {}" "E {}"
+    lappend lines "L 4 -80 -10 80 -10 {}" "L 4 -80 $height 80 $height {}"
+    lappend lines "L 4 -80 -10 -80 $height {}" "L 4 80 -10 80 $height {}"
+    set number 0
+    foreach {port direction} $ports {
+        set side [expr {$direction eq "out" ? 1 : -1}]
+        set row [lsearch -exact [expr {$side > 0 ? $right : $left}] $port]
+        set x [expr {100 * $side}]
+        set y [expr {20 * $row + 10}]
+        set dir [dict get {in in out out inout inout} $direction]
+        lappend lines "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}]\
+            {name=$port dir=$dir sim_pinnumber=[incr number]}"
+        lappend lines "L 4 [expr {80 * $side}] $y $x $y {}"
+        set anchor [expr {$side > 0 ? 1 : 0}]
+        lappend lines "T {$port} [expr {75 * $side}] [expr {$y - 4}] 0 $anchor 0.2 0.2 {}"
+    }
+    lappend lines "T {@symname} -75 [expr {$height + 5}] 0 0 0.25 0.25 {}"
+    lappend lines "T {@name} -75 -30 0 0 0.25 0.25 {}"
+    return [join $lines \n]\n
+}
+
+proc ::wellsizer::xschem::rcfile {} {
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
+    if {![file exists $rc]} {
+        fail "the kit's xschemrc is missing under PDK_ROOT"
+    }
+    return $rc
+}
+
+# Netlist a schematic as a subcircuit: returns the SPICE file's path
+proc ::wellsizer::xschem::netlist {schematic folder} {
+    if {[auto_execok xschem] eq ""} {
+        fail "xschem is not on PATH"
+    }
+    # xschem exits without a netlist when HOME has no .xschem folder
+    if {[info exists ::env(HOME)]} {
+        file mkdir [file join $::env(HOME) .xschem]
+    }
+    file mkdir $folder
+    set name [file rootname [file tail $schematic]].spice
+    set spice [file join $folder $name]
+    file delete -force $spice
+    set here [pwd]
+    cd $folder
+    try {
+        exec env PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile [rcfile] \
+            --tcl {set top_is_subckt 1; set undo_type memory} -o [pwd] -N $name [file normalize [file join $here $schematic]] 2>@1
+    } on error message {
+        fail "netlisting $schematic failed: $message"
+    } finally {
+        cd $here
+    }
+    if {![file exists $spice] || [file size $spice] == 0} {
+        fail "no netlist from $schematic"
+    }
+    return $spice
+}
