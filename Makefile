@@ -1,0 +1,43 @@
+# wellsizer and the IR-UWB pulse generator on IHP SG13G2
+
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export WELLSIZER_JOBS ?= 2
+
+WELLSIZER := tclsh wellsizer/wellsizer
+SIZES := blocks/pulsegen/pulsegen.sizes
+CORE_GDS := build/layout/pulsegen_core.gds
+CORE_PEX := build/pex/pulsegen_core.spice
+
+.PHONY: all size views layout extract test unit signoff clean
+
+all: extract
+
+size:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	$(WELLSIZER) size pulsegen
+
+views: size
+	$(WELLSIZER) views pulsegen
+
+layout: views
+	mkdir -p build/layout
+	klayout -zz -r blocks/pulsegen/layout.py -rd sizes=$(SIZES) -rd out=$(CORE_GDS)
+
+extract: layout
+	mkdir -p build/pex
+	tclsh blocks/pulsegen/extracted.tcl $(CORE_GDS) $(CORE_PEX)
+
+signoff: extract
+	signoff run signoff/pulsegen.toml
+
+unit:
+	tclsh wellsizer/tests/all.tcl
+
+test: signoff
+	tclsh wellsizer/tests/all.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+set centre_frequency 6.0e9
+set inductor_turns {2
