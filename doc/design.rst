@@ -1,0 +1,187 @@
+Pulse generator: the oscillator core
+====================================
+
+The pulse generator follows the spike-switched cross-coupled LC oscillator of "A Low-Power SiGe Impulse Radio-UWB Transmitter with Biphase Modulation Function" (Section II). Each tail-current spike lets the pair's negative resistance overcome the tank loss for a fraction of a nanosecond, the tank rings near 6 GHz, and the quench resistor damps the ring once the spike has decayed. This release holds the core of it: the npn13G2 pair, the centre-tapped inductor, the tank and load-tap capacitors, the quench resistor and the base network. The spike path, phase control and the LDO come later.
+
+All figures below come from one run of ``make`` (``wellsizer size pulsegen`` followed by ``wellsizer views pulsegen``) on the committed ``blocks/pulsegen/design.tcl``, unless the text names another run.
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VREG
+     - supply
+     - 1.5 V, into the inductor's centre tap
+   * - VSS
+     - ground
+     - substrate and the shunt tap capacitors
+   * - TAIL
+     - inout
+     - the pair's joined emitters, fed later by the spike mirror
+   * - BIASP, BIASN
+     - input
+     - far ends of the base resistors, held at VREG until phase control lands
+   * - OUTP, OUTN
+     - output
+     - 50 ohm to ground each, through the load tap
+
+The inductor (L1, inductor3) spans the collectors CP and CN, with its centre tap on VREG. Each collector drives the opposite base through a MIM capacitor (C3, C4), and each base is biased through a 1 kohm rppd resistor (R2, R3). The tank capacitor is split into two equal MIMs connected in opposite senses (C1, C2), so the bottom plates load both sides alike. The quench resistor (R1) sits across the tank. Each output is coupled through a series MIM (C5, C6) into a shunt MIM (C7, C8) and the 50 ohm load.
+
+Inductor model
+--------------
+
+The kit ships no model for inductor3 and no field solver is installed, so wellsizer writes a lumped model (``blocks/pulsegen/inductor3.lib``). The inductance comes from the current-sheet expression for an octagonal spiral, with the coefficients 1.07, 2.29, 0 and 0.19 (Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", Section III). The series resistance is the TopMetal2 sheet resistance of the kit's typical stack (11 mohm per square, 3 um thick) times the number of squares along the mean octagon, raised by the skin effect at the centre frequency and by aluminium's temperature coefficient (3.53e-3 per kelvin, as in the kit's parasitic resistor model). The capacitance between the ends is the overlap of the underpass with the turns it crosses. The two halves are coupled with k = 0.6, an assumption that sets only the common-mode inductance. The differential inductance is exact by construction. Capacitance to the substrate is left to the extraction, so it is never counted twice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Geometry
+     - Inductance
+     - Series resistance at 6 GHz, 27 C
+     - Skin factor
+     - Q at 6 GHz
+   * - 2 turns, 6 um wide, 2.1 um spacing, 80 um inner diameter
+     - 0.691 nH
+     - 3.15 ohm
+     - 2.76
+     - 8.3
+
+The plan expected a Q near 15. With the current crowded into one skin depth on TopMetal2 the model gives 8.3, so the inductor's loss (4.65 mS across the tank) is larger than the load's (2.5 mS). The quench resistor is sized against both, as below.
+
+Sizing
+------
+
+wellsizer first characterises the kit's devices at the typical corner with one short ngspice run. The npn13G2 (Nx = 10) is biased at half the tuning current of 3 mA, and its base capacitance (collector held) and collector and feedback capacitances (base held) are read at 6 GHz. Two MIMs and two lengths of rppd at each width give the area and edge capacitance and the sheet and head resistance. The sizes then follow from the design choices in ``blocks/pulsegen/design.tcl``.
+
+The load tap is a two-capacitor L-section. The shunt capacitor across the 50 ohm load is set by its Q (1.0 at 6 GHz), and the series capacitor is then the one that makes the load look like 200 ohm in parallel with a capacitance, seen from the collector. The cross-coupling capacitor gives a coupling ratio k = (Ccc - Cbc) / (Ccc + Cb) of 0.8 onto the opposite base. The quench resistor takes half the tank's conductance, so its conductance equals the sum of the load's, the inductor's and the base network's. The tank capacitor is what the inductor needs at 6 GHz less what the devices, the coupling capacitors (with their Miller factors) and the tap bring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Value
+     - Drawn
+   * - C1, C2 tank (each)
+     - 394 fF
+     - cap_cmim 16.16 x 16.16 um
+   * - C3, C4 cross-coupling
+     - 320 fF
+     - cap_cmim 14.56 x 14.56 um
+   * - C5, C6 tap series
+     - 645 fF
+     - cap_cmim 20.68 x 20.68 um
+   * - C7, C8 tap shunt
+     - 530 fF
+     - cap_cmim 18.75 x 18.75 um
+   * - R1 quench
+     - 134 ohm
+     - rppd 8 x 3.86 um
+   * - R2, R3 base
+     - 1.00 kohm
+     - rppd 1 x 3.62 um
+   * - Q1, Q2 pair
+     - npn13G2
+     - Nx = 10
+
+The whole tank then holds 1.02 pF differential, for a resonance of 6.00 GHz.
+
+Critical current
+----------------
+
+The closed form 4 VT / (k Rp) leaves out the npn13G2's emitter and base resistance, so wellsizer finds the critical current by constant-tail transients of the netlisted core on the kit's models at each corner of the limits file. Each run holds the tail current constant, kicks the tank with a 5 fC current pulse into OUTP, and compares the tank's envelope between 3 and 4 ns with that between 10 and 11 ns. A run whose late envelope is larger, or above 20 mV (far above anything the kick leaves), oscillates. Four rounds of four parallel runs narrow the bracket from 0.3 to 24 mA to one 0.7 % wide, whose geometric mean is reported. A last run at twice the critical current gives the amplitude the pair holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Critical current
+     - Held at the load, 2 x critical
+     - Held across the tank
+   * - typical (tt, 27 C)
+     - 2.32 mA
+     - 181 mV
+     - 353 mV
+   * - slow_hot_low (wcs, 85 C)
+     - 3.13 mA
+     - 231 mV
+     - 450 mV
+   * - fast_cold_high (bcs, -40 C)
+     - 1.62 mA
+     - 132 mV
+     - 259 mV
+
+The held amplitude is at a constant tail current and is only an indication. The amplitude row is measured on the pulse bench, which comes with the spike path.
+
+Budgets
+-------
+
+``wellsizer size pulsegen`` prints every budget with its margin, and stops without writing anything when one is missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Figure
+     - Bound
+     - Margin
+   * - planned peak spike current against twice the critical current at slow_hot_low
+     - 16 mA
+     - at least 6.26 mA
+     - 156 %
+   * - quench conductance against the next largest tank loss (the inductor)
+     - 7.46 mS
+     - at least 4.65 mS
+     - 61 %
+   * - tank resonance against the centre_frequency row
+     - 6.00 GHz
+     - 5 to 7 GHz
+     - 17 % to the upper bound
+   * - base network settling to 98 % against half a clock period (finding 6)
+     - 1.48 ns
+     - at most 2.5 ns
+     - 70 %
+
+Checks against second simulations
+---------------------------------
+
+Each figure that wellsizer reports is compared once with a second simulation or an independent expression in ``make test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second calculation
+     - Result (run of ``make test``)
+   * - inductance
+     - modified Wheeler expression, octagonal K1 = 2.25, K2 = 3.55
+     - within 1 % at the first geometry; the test passes within 10 % and fails a wrong turn count or a factor of 2
+   * - tank resonance
+     - ngspice AC run of the xschem netlist of the core with the tail at 3 mA, peak of the differential impedance
+     - 6.000 GHz against 6.000 GHz predicted (within the 7.5 MHz step)
+   * - load tap
+     - AC run of the tap alone at 6 GHz
+     - 199.9 ohm against 200 ohm designed
+   * - inductor loss
+     - AC run of the inductor model alone
+     - 4.58 mS against 4.65 mS
+   * - critical current
+     - constant-tail transients of 30 ns at 1.05 and 0.95 times the typical critical current
+     - the envelope grows from 5.4 mV to 68 mV above it and falls from 0.21 mV to 0.1 uV below it
+
+Rules for the parts still to come
+---------------------------------
+
+These rules come from the second review of the plan (``design_review.rst``) and bind the parts that are not built yet. Each stays on the pending list until its part is built and the case is run.
+
+The speed-up capacitor of the spike network is reset to a defined voltage by a switch in every low phase of the clock, and the spike is sized from that charge. The pulse bench also runs with the clock at 40 % and 60 % duty.
+
+The LDO is held to the 3 % band of VREG after the clock starts and after it stops, without the preload source, at every corner. Its loop and the decoupling capacitor are sized for this. An LDO start-up bench ramps VIN from zero, fast and slow, at every corner and at slow and cold, and VREG must settle within 3 % and never exceed 1.65 V.
+
+power_mw adds the decoupling capacitor's net discharge over the averaging window (its capacitance times the fall of VREG, divided by the window's length) to the mean input current.
+
+The crossings study runs the bpm bench with its mismatch samples at every crossing, including hot at 3.6 V, as well as the pulse bench.

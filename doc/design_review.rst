@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan of the pulse generator was worked through twice before the parts it concerns were built. The first review ran short ngspice cases on the kit's models, and its findings were folded into the plan before any design work. The second review was a reading of the plan and the specification, with nothing simulated. Each finding is a row below, with the run or test that covers it in this project. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - The critical current 4 VT / (k Rp) ignores the npn13G2's emitter and base resistance. On a 30 ohm tank the kit's models need about 7 mA to oscillate, and the planned 8 mA spike gave far less than the 200 mV amplitude row.
+     - blocks the amplitude row
+     - The load is coupled through a capacitive tap that steps 50 ohm up four times. wellsizer finds the critical current by constant-tail transients at every corner and refuses a planned peak below twice the hot corner's critical current.
+     - ``pulsegen-4.1`` and ``pulsegen-4.2`` (transients 5 % above and below the reported critical current), ``pulsegen-5.1`` and ``pulsegen-5.2`` (peak just below and just above twice the hot critical current); the amplitude row is pending (``pulsegen:spec:amplitude``)
+   * - 2
+     - The power table counted the spike as a 0.3 ns rectangle, where the hyperbolic spike carries I0 t0 ln(1 + T/t0), 4.4 to 10 pC per pulse.
+     - power margin and LDO load range
+     - Power is budgeted from the integrated spike charge and then from the simulated average. The LDO is designed for 0.05 to 3 mA and 100 to 250 pF.
+     - not built yet (``wellsizer:cell:spike_path``, ``wellsizer:cell:ldo``, ``pulsegen:spec:power``)
+   * - 3
+     - Making the phase-control mirrors equal by editing sizes changes nothing, because the mirrors are already equal.
+     - the fault entry fails
+     - The fault patches the steering so that both mirrors carry the same current whatever DATA is. It is caught through the mismatch samples.
+     - not built yet (``wellsizer:fault:mirrors_equal``)
+   * - 4
+     - Tripling the quench resistor moved the FWHM from 0.28 to 0.37 ns with the direct-drive tank, which the 0.5 ns row cannot catch.
+     - the fault entry fails
+     - With the tap, the quench resistor is the largest loss across the tank. wellsizer checks this as a budget at every sizing run (7.46 mS against the inductor's 4.65 mS in the run of ``make`` recorded in ``design.rst``).
+     - the budget in ``wellsizer size pulsegen``; the fault is not built yet (``wellsizer:fault:quench_tripled``)
+   * - 5
+     - .noise at the critical current sees a lossless tank and returns nan.
+     - the noise step breaks
+     - .noise runs with the tail at its rest current, where the tank is damped.
+     - not built yet (``wellsizer:cell:phase_control``)
+   * - 6
+     - The base network's time constant left out the coupling capacitor, so only part of the 30 mV offset remains at the clock edge.
+     - polarity margin
+     - 1 kohm base resistors, and the time constant counts the coupling capacitor and the base's own capacitance. wellsizer checks settling to 98 % within half a clock period as a budget.
+     - the budget in ``wellsizer size pulsegen`` (1.48 ns against 2.5 ns); the polarity row is pending (``pulsegen:spec:polarity``)
+   * - 7
+     - 52 transient runs at 2 minutes each fill the CI hour on two cores.
+     - CI time-out
+     - Benches start at the LDO's loaded operating point, and ngspice runs one thread.
+     - CI's own time, once the benches exist
+
+Second review
+-------------
+
+Every case below holds for the plan as written. Each concerns a part that is not built yet, so none was simulated here. The rule each one sets is written into the description of the part (``design.rst``, section "Rules for the parts still to come"), and the case stays on the pending list until the part is built and the case is run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - The speed-up capacitor passes no net charge, so the charge of each spike must come back through the parallel resistor while CLK is low. Referred to the tail that is at most the rest current, about 1.7 pC in 2.5 ns against the 4.4 pC a spike needs, so only the first pulse is strong. A shunt resistor that closes the gap makes the peak follow the clock's duty.
+     - blocks the amplitude row after the first pulses
+     - The speed-up capacitor is reset to a defined voltage by a switch in every low phase, the spike is sized from that charge, and the pulse bench also runs at 40 % and 60 % duty.
+     - not built yet (``wellsizer:review:spike_recovery``)
+   * - 2
+     - When the clock starts, the generator's load steps from 0.05 mA to about 1.1 mA, and VREG leaves its 3 % band within about 6 ns, long before a capless LDO responds. When the clock stops, the surplus current lifts VREG past 1.65 V. No listed figure covers either, and the benches preload the LDO.
+     - thin-oxide overstress and lost pulses
+     - LDO figures for the lowest and highest VREG after clock start and clock stop, without the preload source, at every corner, held to the 3 % band, with the loop and decoupling sized for them.
+     - not built yet (``wellsizer:review:clock_step``)
+   * - 3
+     - power_mw averages the input current over 20 ns of a 40 ns run, so it reads the preload source while the decoupling capacitor supplies the difference. A generator that really draws 10.7 mW reads about 9.4 mW and passes.
+     - a power miss reads as a pass
+     - power_mw adds the decoupling capacitor's net discharge, its capacitance times the fall of VREG over the window divided by the window's length, to the mean input current.
+     - not built yet (``wellsizer:review:power_droop``)
+   * - 4
+     - No bench ramps the supply, so a reference that stays off at one corner, or a VREG that overshoots 1.65 V at power-up, meets every row.
+     - thin-oxide overstress and a dead part
+     - An LDO start-up bench ramps VIN from zero, fast and slow, at every corner and at slow and cold, and requires VREG to settle within 3 % and never exceed 1.65 V.
+     - not built yet (``wellsizer:review:power_up``)
+   * - 5
+     - The crossings study runs only the pulse bench, which gives neither corr nor power_mw, so a crossing of low base resistance and low steering current (about -0.89 expected against the -0.9 bound) and hot at 3.6 V go unseen.
+     - a polarity or power miss at a crossing goes unseen
+     - The bpm bench, with its mismatch samples, runs at every crossing too, including hot at 3.6 V, and a miss is treated as in the pulse bench.
+     - not built yet (``wellsizer:review:crossings_bpm``)
