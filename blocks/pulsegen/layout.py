@@ -1,0 +1,300 @@
+# Layout of pulsegen_core, the LC oscillator core of the pulse generator
+import math
+
+import pya
+
+# sizes
+values = {}
+with open(sizes) as file:
+    for line in file:
+        words = line.split("#")[0].split()
+        if len(words) == 2:
+            values[words[0]] = float(words[1])
+
+
+def microns(key):
+    # the sizer names the tap capacitors tap_series_cap_w and so on
+    if key not in values:
+        key = key.replace("_w", "_cap_w").replace("_l", "_cap_l")
+    return values[key] * 1e6
+
+
+def length(number):
+    return f"{round(number, 3):g}u"
+
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("pulsegen_core")
+
+LAYERS = {
+    "pSD": (14, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
+    "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "MIM": (36, 0),
+    "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0), "TopVia2": (133, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# cut above each metal: layer, size, space, enclosure
+CUTS = {
+    "Metal1": ("Via1", 0.19, 0.29, 0.05), "Metal2": ("Via2", 0.19, 0.29, 0.05),
+    "Metal3": ("Via3", 0.19, 0.29, 0.05), "Metal4": ("Via4", 0.19, 0.29, 0.05),
+    "Metal5": ("TopVia1", 0.42, 0.42, 0.43), "TopMetal1": ("TopVia2", 0.9, 1.06, 0.5),
+}
+
+
+def layer(name, purpose=None):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype if purpose is None else purpose)
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(name, x1, y1, x2, y2):
+    box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(layer(name)).insert(box)
+    return box
+
+
+def label(name, text, x, y):
+    top.shapes(layer(name, 25)).insert(pya.DText(text, snap(x), snap(y)))
+
+
+def cuts(metal, x1, y1, x2, y2):
+    name, size, space, enclosure = CUTS[metal]
+    left, right = min(x1, x2) + enclosure, max(x1, x2) - enclosure
+    bottom, upper = min(y1, y2) + enclosure, max(y1, y2) - enclosure
+    columns = math.floor((right - left + space) / (size + space) + 1e-6)
+    rows = math.floor((upper - bottom + space) / (size + space) + 1e-6)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for {name} at ({x1:.3f}, {y1:.3f})")
+    x0 = left + (right - left - columns * size - (columns - 1) * space) / 2
+    y0 = bottom + (upper - bottom - rows * size - (rows - 1) * space) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = snap(x0 + column * (size + space)), snap(y0 + row * (size + space))
+            top.shapes(layer(name)).insert(pya.DBox(x, y, x + size, y + size))
+
+
+def stack(low, high, x1, y1, x2, y2):
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for metal in levels:
+        rect(metal, x1, y1, x2, y2)
+    for metal in levels[:-1]:
+        cuts(metal, x1, y1, x2, y2)
+
+
+# mirrored drawing: the left half is drawn, and its image about the axis x = 0 with it
+def both(draw, name, x1, y1, x2, y2):
+    draw(name, x1, y1, x2, y2)
+    draw(name, -x1, y1, -x2, y2)
+
+
+def both_stack(low, high, x1, y1, x2, y2):
+    stack(low, high, x1, y1, x2, y2)
+    stack(low, high, -x1, y1, -x2, y2)
+
+
+def place(device, parameters, x=0.0, y=0.0, rotation=0):
+    cell = layout.create_cell(device, "SG13_dev", parameters)
+    return top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1.0, rotation, False, snap(x), snap(y))))
+
+
+def twin(instance):
+    """The image of a placed device about the axis."""
+    transform = pya.DCplxTrans(1.0, 180, True, 0, 0) * instance.dcplx_trans
+    return top.insert(pya.DCellInstArray(instance.cell.cell_index(), transform))
+
+
+def boxes(instance, name, purpose=None):
+    found = []
+    for shape in instance.cell.begin_shapes_rec(layer(name, purpose)).each():
+        if not shape.shape().is_text():
+            found.append(shape.shape().dbbox().transformed(instance.dcplx_trans * shape.dtrans()))
+    return sorted(found, key=lambda box: (box.bottom, box.left))
+
+
+def extent(instance, name, purpose=None):
+    total = pya.DBox()
+    for box in boxes(instance, name, purpose):
+        total += box
+    return total
+
+
+def shift(instance, dx, dy):
+    instance.transform(pya.DCplxTrans(1.0, 0, False, snap(dx), snap(dy)))
+
+
+def capacitor(prefix, right, upper):
+    width, height = microns(prefix + "_w"), microns(prefix + "_l")
+    return place("cmim", {"w": length(width), "l": length(height)}, right - width, upper - height)
+
+
+def resistor(prefix, rotation=0):
+    parameters = {"w": length(microns(prefix + "_w")), "l": length(microns(prefix + "_l")), "b": "0"}
+    return place("rppd", parameters, rotation=rotation)
+
+
+def tap(x1, y1, x2, y2):
+    """A substrate tie with Metal1 over the whole box."""
+    width, height = abs(x2 - x1) - 0.2, abs(y2 - y1) - 0.2
+    place("ptap1", {"w": length(width), "l": length(height)}, min(x1, x2) + 0.1, min(y1, y2) + 0.1)
+    rect("Metal1", x1, y1, x2, y2)
+
+
+# clearances: foreign TopMetal1 to a MIM edge, MIM edge to the axis in a crossed pair, TopMetal1 to the axis
+MIM_CLEAR = 1.7
+PAIR = 3.7
+AXIS = 0.85
+ROW = 1.2
+
+
+def crossed_pair(left, upper_metal):
+    """The bottom plates of a mirrored capacitor pair change sides across the axis.
+
+    The left plate crosses in the upper band and the right one in the lower band, so both cross on Metal5.
+    """
+    plate, top_plate = extent(left, "Metal5"), extent(left, "TopMetal1")
+    band = min(6.0, (top_plate.height() - 1.2) / 2)
+    upper, lower = (top_plate.top - band, top_plate.top), (top_plate.bottom, top_plate.bottom + band)
+    reach = PAIR - 1.0
+    rect("Metal5", plate.right, upper[0], reach, upper[1])
+    rect("Metal5", -plate.right, lower[0], -reach, lower[1])
+    if upper_metal:
+        rect("TopMetal1", AXIS, upper[0], PAIR + 1.0, upper[1])
+        rect("TopMetal1", -AXIS, lower[0], -PAIR - 1.0, lower[1])
+        cuts("Metal5", AXIS, upper[0], reach, upper[1])
+        cuts("Metal5", -AXIS, lower[0], -reach, lower[1])
+    return upper, lower
+
+
+# inductor, leads at the bottom edge
+inductor = place("inductor3", {
+    "w": length(microns("inductor_width")), "s": length(microns("inductor_space")),
+    "d": length(microns("inductor_diameter")), "nr_r": int(round(values["inductor_turns"]))})
+lead_a, lead_b = sorted(boxes(inductor, "TopMetal1", 2), key=lambda box: box.left)
+centre_tap = boxes(inductor, "TopMetal2", 2)[0]
+
+# tank pair on the axis, tap capacitors outside it
+tank_top = lead_a.bottom - 1.6
+c1 = capacitor("tank_cap", -PAIR, tank_top)
+c2 = twin(c1)
+crossed_pair(c1, True)
+c1_mim = extent(c1, "MIM")
+
+c5 = capacitor("tap_series", c1_mim.left - 2.4, tank_top)
+c5_mim, c5_plate = extent(c5, "MIM"), extent(c5, "Metal5")
+landing = (c5_mim.left - MIM_CLEAR - 2.2, c5_mim.left - MIM_CLEAR)
+c7 = capacitor("tap_shunt", landing[0] - 1.4, tank_top)
+c6, c8 = twin(c5), twin(c7)
+c7_mim, c7_plate = extent(c7, "MIM"), extent(c7, "Metal5")
+
+overlap = (max(c1_mim.bottom, c5_mim.bottom) + 0.5, tank_top - 0.5)
+both(rect, "TopMetal1", c5_mim.right - 1.0, overlap[0], c1_mim.left + 1.0, overlap[1])
+both(rect, "Metal5", landing[0], c5_plate.bottom, c5_plate.left, c5_plate.top)
+both(rect, "TopMetal1", landing[0], c5_mim.bottom, landing[1], c5_mim.top)
+both(cuts, "Metal5", landing[0], c5_mim.bottom, landing[1], c5_mim.top)
+overlap = (max(c5_mim.bottom, c7_mim.bottom) + 0.5, tank_top - 0.5)
+both(rect, "TopMetal1", c7_mim.right - 1.0, overlap[0], landing[1], overlap[1])
+label("TopMetal1", "OUTP", sum(landing) / 2, (c5_mim.bottom + c5_mim.top) / 2)
+label("TopMetal1", "OUTN", -sum(landing) / 2, (c5_mim.bottom + c5_mim.top) / 2)
+tank_bottom = min(c1_mim.bottom, c5_mim.bottom, c7_mim.bottom) - 0.6
+
+# quench resistor across the axis
+r1 = resistor("quench", rotation=90)
+r1_box = r1.dbbox()
+shift(r1, -r1_box.center().x, tank_bottom - ROW - r1_box.top)
+r1_box = r1.dbbox()
+r1_head = sorted(boxes(r1, "Metal1", 2), key=lambda box: box.left)[0]
+pad_height = max(r1_head.height(), 2.5)
+r1_pad = pya.DBox(r1_head.left - 2.0, r1_head.center().y - pad_height / 2, r1_head.right, r1_head.center().y + pad_height / 2)
+both(cuts, "Metal1", r1_head.left, r1_head.bottom, r1_head.right, r1_head.top)
+both_stack("Metal2", "Metal5", r1_pad.left, r1_pad.bottom, r1_pad.right, r1_pad.top)
+both(cuts, "Metal5", r1_pad.left, r1_pad.bottom, r1_pad.right, r1_pad.top)
+
+# substrate rail under the quench resistor
+rail_top = r1_box.bottom - 1.0
+rail_bottom = rail_top - 1.0
+
+# differential pair, collectors up
+q1 = place("npn13G2", {"Nx": int(round(values["pair_nx"]))})
+q1_well = extent(q1, "pSD")
+shift(q1, -2.5 - q1_well.right, rail_bottom - 0.4 - q1_well.top)
+q2 = twin(q1)
+q1_well = extent(q1, "pSD")
+base, collector = boxes(q1, "Metal1", 2)
+emitter = extent(q1, "Metal2")
+both(cuts, "Metal1", collector.left, collector.bottom, collector.right, collector.top)
+both(rect, "Metal2", collector.left, collector.bottom, collector.right, collector.top)
+both(cuts, "Metal2", collector.left, collector.bottom, collector.right, collector.top)
+collector_top = r1_pad.bottom - 0.6
+both_stack("Metal3", "Metal5", collector.left, collector.bottom, collector.right, collector_top)
+both(cuts, "Metal5", collector.left, collector.top + 0.3, collector.right, collector_top)
+rect("Metal2", emitter.right - 0.3, emitter.bottom, -emitter.right + 0.3, emitter.top)
+
+# collector and quench resistor on TopMetal1, joined to the inductor leads
+both(rect, "TopMetal1", min(collector.left, lead_a.left), collector.bottom, -AXIS, r1_box.top)
+
+# base bars under the pair, out to the base columns at the axis
+base_bar = (q1_well.bottom - 0.4 - 1.6, q1_well.bottom - 0.4)
+both(rect, "Metal1", base.left, base_bar[0], base.right, base.top)
+both_stack("Metal1", "Metal4", base.left, base_bar[0], base.right, base_bar[1])
+both(rect, "Metal4", base.right, base_bar[0], -0.5, base_bar[1])
+
+# cross-coupling capacitors
+c3 = capacitor("cross_cap", -PAIR, base_bar[0] - ROW - 0.6)
+c4 = twin(c3)
+upper, lower = crossed_pair(c3, False)
+c3_mim = extent(c3, "MIM")
+cross_bottom = c3_mim.bottom - 0.6
+
+# base resistors, bias from the bottom edge
+r2 = resistor("base_res")
+r2_box = r2.dbbox()
+shift(r2, -3.0 - extent(r2, "Metal1").right, cross_bottom - ROW - 0.8 - r2_box.top)
+r2_box = r2.dbbox()
+r2_bias, r2_base = boxes(r2, "Metal1", 2)
+r3 = twin(r2)
+both(cuts, "Metal1", r2_base.left, r2_base.bottom, r2_base.right, r2_base.top)
+both_stack("Metal2", "Metal4", r2_base.left, r2_base.bottom, r2_base.right, r2_base.top + 0.8)
+both(rect, "Metal4", r2_base.left, r2_base.bottom, -0.5, r2_base.top)
+
+# base columns: BP left, BN right; each meets its cross capacitor's plate in its own band
+rect("Metal4", -2.5, r2_base.bottom, -0.5, base_bar[1])
+rect("Metal4", 0.5, r2_base.bottom, 2.5, base_bar[1])
+cuts("Metal4", -2.5, lower[0], -0.5, lower[1])
+cuts("Metal4", 0.5, upper[0], 2.5, upper[1])
+
+# substrate rails and straps
+bottom_rail = (r2_box.bottom - 2.0, r2_box.bottom - 1.0)
+strap = min(c7_plate.left - 1.5, q1_well.left - 1.0, extent(c3, "Metal5").left - 1.0)
+strap = (strap - 2.0, strap)
+tap(strap[0], bottom_rail[0], strap[1], tank_top)
+tap(-strap[1], bottom_rail[0], -strap[0], tank_top)
+for rail in ((rail_bottom, rail_top), bottom_rail):
+    tap(strap[1] + 0.3, rail[0], -strap[1] - 0.3, rail[1])
+    rect("Metal1", strap[0], rail[0], -strap[0], rail[1])
+both(rect, "Metal5", strap[0], c7_plate.bottom, c7_plate.left, c7_plate.top)
+both_stack("Metal1", "Metal5", strap[0], c7_plate.bottom, strap[1], c7_plate.top)
+
+# trunks from the inductor leads down to the cross capacitors
+both(rect, "TopMetal1", lead_a.left, lead_a.bottom, lead_a.right, c3_mim.bottom + 1.0)
+
+# tail, bias and supply leave at the bottom edge
+bottom = bottom_rail[0] - 1.0
+rect("Metal2", -1.0, bottom, 1.0, emitter.top)
+both(cuts, "Metal1", r2_bias.left, r2_bias.bottom, r2_bias.right, r2_bias.top)
+both(rect, "Metal2", r2_bias.left, bottom, r2_bias.right, r2_bias.top)
+rect("TopMetal2", centre_tap.left, bottom, centre_tap.right, centre_tap.top)
+
+# ports
+label("TopMetal2", "VREG", 0, bottom + 1.0)
+label("Metal1", "VSS", sum(strap) / 2, sum(bottom_rail) / 2)
+label("Metal2", "TAIL", 0, bottom + 0.5)
+label("Metal2", "BIASP", r2_bias.center().x, bottom + 0.5)
+label("Metal2", "BIASN", -r2_bias.center().x, bottom + 0.5)
+label("TopMetal1", "CP", lead_a.center().x, lead_a.bottom - 0.5)
+label("TopMetal1", "CN", lead_b.center().x, lead_b.bottom - 0.5)
+
+layout.write(out)
