@@ -28,7 +28,7 @@ layout: views
 
 extract: layout
 	mkdir -p build/pex
-	tclsh blocks/pulsegen/extracted.tcl $(CORE_GDS) $(CORE_PEX)
+	tclsh blocks/pulsegen/extracted.tcl $(CORE_GDS) $(CORE_PEX) build/pulsegen/pulsegen_core.spice
 
 signoff: extract
 	signoff run signoff/pulsegen.toml

@@ -1,4 +1,4 @@
-# Usage: tclsh blocks/pulsegen/extracted.tcl LAYOUT.gds NETLIST.spice
+# Usage: tclsh blocks/pulsegen/extracted.tcl LAYOUT.gds NETLIST.spice SCHEMATIC.spice
 
 package require Tcl 8.6
 
@@ -120,11 +120,11 @@ proc parameters_only {parameters allowed what} {
 }
 
 # arguments
-if {$argc != 2} {
-    puts stderr "usage: tclsh blocks/pulsegen/extracted.tcl LAYOUT.gds NETLIST.spice"
+if {$argc != 3} {
+    puts stderr "usage: tclsh blocks/pulsegen/extracted.tcl LAYOUT.gds NETLIST.spice SCHEMATIC.spice"
     exit 2
 }
-lassign $argv gds_file netlist_file
+lassign $argv gds_file netlist_file schematic_file
 set started [clock milliseconds]
 set sizes [read_sizes [file join $here pulsegen.sizes]]
 if {![file exists $gds_file]} {
@@ -361,13 +361,69 @@ foreach wire $wires {
     }
 }
 
-# netlist
+# schematic names: a device takes the name of the one schematic device of its model whose
+# named nets agree, so benches can probe it; the rest are numbered
+proc schematic_devices {path} {
+    set found {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp -nocase {^(X\S+)\s+(.*?)\s+(npn13G2|cap_cmim|rppd)\s} $line -> name nets model]} {
+            lappend found [list $name [lrange $nets 0 [expr {$model eq "cap_cmim" ? 1 : 2}]] $model]
+        }
+    }
+    return $found
+}
+
+proc agrees {mine theirs model named} {
+    set orders [list $theirs]
+    if {$model eq "rppd"} {
+        lappend orders [list [lindex $theirs 1] [lindex $theirs 0]]
+    }
+    foreach order $orders {
+        set same 1
+        foreach a [lrange $mine 0 [llength $order]-1] b $order {
+            if {([dict exists $named $a] || [dict exists $named $b]) && $a ne $b} {
+                set same 0
+            }
+        }
+        if {$same} {
+            return 1
+        }
+    }
+    return 0
+}
+
+set schematic [schematic_devices $schematic_file]
+if {![llength $schematic]} {
+    fail "$schematic_file holds no npn13G2, cap_cmim or rppd"
+}
+set named [dict create]
+foreach device $devices {
+    foreach net [lindex $device 1] {
+        if {[dict exists $owners $net] && ![string match {[aw]_*} $net]} {
+            dict set named $net 1
+        }
+    }
+}
+set taken {}
 set body {}
 set counts [dict create]
 foreach device [lsort -index 1 $devices] {
     lassign $device prefix nets model parameters
+    set matches {}
+    foreach candidate $schematic {
+        lassign $candidate name theirs kind
+        if {[string equal -nocase $kind $model] && $name ni $taken && [agrees $nets $theirs $model $named]} {
+            lappend matches $name
+        }
+    }
     dict incr counts $prefix
-    lappend body "$prefix[dict get $counts $prefix] [join $nets] $model [join $parameters]"
+    if {[llength $matches] == 1} {
+        set name [lindex $matches 0]
+        lappend taken $name
+    } else {
+        set name ${prefix}x[dict get $counts $prefix]
+    }
+    lappend body "$name [join $nets] $model [join $parameters]"
 }
 set body [lsort -dictionary $body]
 lappend body [join $inductor_line]
@@ -394,7 +450,7 @@ foreach net [lsort $floating] {
 
 file mkdir [file dirname $netlist_file]
 set file [open $netlist_file w]
-puts $file "* $cell, written by: tclsh $argv0 $gds_file $netlist_file"
+puts $file "* $cell, written by: tclsh $argv0 $gds_file $netlist_file $schematic_file"
 puts $file "* devices and wiring capacitance from Magic, the inductor's sizes from pulsegen.sizes"
 puts $file ".subckt $cell $ports"
 puts $file [join $body \n]

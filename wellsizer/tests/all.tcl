@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-configure -testdir $here -singleproc 1 -tmpdir [file join [file dirname [file dirname $here]] build tests]
+configure -testdir $here -singleproc 1 -tmpdir [file join [file dirname [file dirname $here]] build tests tmp]
 file mkdir [configure -tmpdir]
 
 # The last call, from runAllTests itself, holds the totals of every file
