@@ -195,8 +195,9 @@ both(rect, "TopMetal1", c5_mim.right - 1.0, overlap[0], c1_mim.left + 1.0, overl
 both(rect, "Metal5", landing[0], c5_plate.bottom, c5_plate.left, c5_plate.top)
 both(rect, "TopMetal1", landing[0], c5_mim.bottom, landing[1], c5_mim.top)
 both(cuts, "Metal5", landing[0], c5_mim.bottom, landing[1], c5_mim.top)
-overlap = (max(c5_mim.bottom, c7_mim.bottom) + 0.5, tank_top - 0.5)
-both(rect, "TopMetal1", c7_mim.right - 1.0, overlap[0], landing[1], overlap[1])
+c7_top_plate = extent(c7, "TopMetal1")
+overlap = (max(c5_mim.bottom, c7_top_plate.bottom), min(c5_mim.top, c7_top_plate.top))
+both(rect, "TopMetal1", c7_top_plate.right - 1.0, overlap[0], landing[1], overlap[1])
 label("TopMetal1", "OUTP", sum(landing) / 2, (c5_mim.bottom + c5_mim.top) / 2)
 label("TopMetal1", "OUTN", -sum(landing) / 2, (c5_mim.bottom + c5_mim.top) / 2)
 tank_bottom = min(c1_mim.bottom, c5_mim.bottom, c7_mim.bottom) - 0.6
@@ -204,14 +205,15 @@ tank_bottom = min(c1_mim.bottom, c5_mim.bottom, c7_mim.bottom) - 0.6
 # quench resistor across the axis
 r1 = resistor("quench", rotation=90)
 r1_box = r1.dbbox()
-shift(r1, -r1_box.center().x, tank_bottom - ROW - r1_box.top)
-r1_box = r1.dbbox()
 r1_head = sorted(boxes(r1, "Metal1", 2), key=lambda box: box.left)[0]
 pad_height = max(r1_head.height(), 2.5)
+shift(r1, -r1_box.center().x, tank_bottom - ROW - max(r1_box.top, r1_head.center().y + pad_height / 2))
+r1_box = r1.dbbox()
+r1_head = sorted(boxes(r1, "Metal1", 2), key=lambda box: box.left)[0]
 r1_pad = pya.DBox(r1_head.left - 2.0, r1_head.center().y - pad_height / 2, r1_head.right, r1_head.center().y + pad_height / 2)
 both(cuts, "Metal1", r1_head.left, r1_head.bottom, r1_head.right, r1_head.top)
 both_stack("Metal2", "Metal5", r1_pad.left, r1_pad.bottom, r1_pad.right, r1_pad.top)
-both(cuts, "Metal5", r1_pad.left, r1_pad.bottom, r1_pad.right, r1_pad.top)
+both(cuts, "Metal5", r1_pad.left, r1_pad.bottom, min(r1_pad.right, -AXIS), r1_pad.top)
 
 # substrate rail under the quench resistor
 rail_top = r1_box.bottom - 1.0
@@ -234,7 +236,7 @@ both(cuts, "Metal5", collector.left, collector.top + 0.3, collector.right, colle
 rect("Metal2", emitter.right - 0.3, emitter.bottom, -emitter.right + 0.3, emitter.top)
 
 # collector and quench resistor on TopMetal1, joined to the inductor leads
-both(rect, "TopMetal1", min(collector.left, lead_a.left), collector.bottom, -AXIS, r1_box.top)
+both(rect, "TopMetal1", min(collector.left, lead_a.left), collector.bottom, -AXIS, max(r1_box.top, r1_pad.top))
 
 # base bars under the pair, out to the base columns at the axis
 base_bar = (q1_well.bottom - 0.4 - 1.6, q1_well.bottom - 0.4)
