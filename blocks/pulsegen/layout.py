@@ -251,32 +251,37 @@ upper, lower = crossed_pair(c3, False)
 c3_mim = extent(c3, "MIM")
 cross_bottom = c3_mim.bottom - 0.6
 
-# base resistors, bias from the bottom edge
+# base resistors beside the cross capacitors, hanging from the base bars
 r2 = resistor("base_res")
 r2_box = r2.dbbox()
-shift(r2, -3.0 - extent(r2, "Metal1").right, cross_bottom - ROW - 0.8 - r2_box.top)
+r2_right = min(base.right - 1.0, extent(c3, "Metal5").left - 1.5)
+shift(r2, r2_right - r2_box.right, base_bar[0] - 0.6 - r2_box.top)
 r2_box = r2.dbbox()
 r2_bias, r2_base = boxes(r2, "Metal1", 2)
 r3 = twin(r2)
-both(cuts, "Metal1", r2_base.left, r2_base.bottom, r2_base.right, r2_base.top)
-both_stack("Metal2", "Metal4", r2_base.left, r2_base.bottom, r2_base.right, r2_base.top + 0.8)
-both(rect, "Metal4", r2_base.left, r2_base.bottom, -0.5, r2_base.top)
+both(rect, "Metal1", min(r2_base.left, base.left), base_bar[0], base.right, base_bar[1])
+both(rect, "Metal1", r2_base.left, r2_base.bottom, r2_base.right, base_bar[1])
 
-# base columns: BP left, BN right; each meets its cross capacitor's plate in its own band
-rect("Metal4", -2.5, r2_base.bottom, -0.5, base_bar[1])
-rect("Metal4", 0.5, r2_base.bottom, 2.5, base_bar[1])
+# base columns: BP left, BN right, each down to its cross capacitor's band
+rect("Metal4", -2.5, lower[0], -0.5, base_bar[1])
+rect("Metal4", 0.5, upper[0], 2.5, base_bar[1])
 cuts("Metal4", -2.5, lower[0], -0.5, lower[1])
 cuts("Metal4", 0.5, upper[0], 2.5, upper[1])
 
 # substrate rails and straps
-bottom_rail = (r2_box.bottom - 2.0, r2_box.bottom - 1.0)
-strap = min(c7_plate.left - 1.5, q1_well.left - 1.0, extent(c3, "Metal5").left - 1.0)
+r2_tap = (r2_box.left - 1.6, r2_box.left - 0.6)
+rail_level = min(cross_bottom, r2_box.bottom) - 1.0
+bottom_rail = (rail_level - 1.0, rail_level)
+strap = min(c7_plate.left - 1.5, q1_well.left - 1.0, extent(c3, "Metal5").left - 1.0, r2_tap[0] - 1.0)
 strap = (strap - 2.0, strap)
 tap(strap[0], bottom_rail[0], strap[1], tank_top)
 tap(-strap[1], bottom_rail[0], -strap[0], tank_top)
 for rail in ((rail_bottom, rail_top), bottom_rail):
     tap(strap[1] + 0.3, rail[0], -strap[1] - 0.3, rail[1])
     rect("Metal1", strap[0], rail[0], -strap[0], rail[1])
+for sign in (1, -1):
+    tap(sign * r2_tap[0], r2_box.bottom, sign * r2_tap[1], r2_box.top)
+    rect("Metal1", sign * strap[1], r2_box.center().y - 0.5, sign * r2_tap[0], r2_box.center().y + 0.5)
 both(rect, "Metal5", strap[0], c7_plate.bottom, c7_plate.left, c7_plate.top)
 both_stack("Metal1", "Metal5", strap[0], c7_plate.bottom, strap[1], c7_plate.top)
 
