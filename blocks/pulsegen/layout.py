@@ -1,5 +1,6 @@
 # Layout of pulsegen_core, the LC oscillator core of the pulse generator
 import math
+import os
 
 import pya
 
@@ -143,14 +144,14 @@ def tap(x1, y1, x2, y2):
     rect("Metal1", x1, y1, x2, y2)
 
 
-# clearances: foreign TopMetal1 to a MIM edge, MIM edge to the axis in a crossed pair, TopMetal1 to the axis
+# spacings: foreign TopMetal1 to a MIM edge, MIM edge to the axis in a crossed pair, TopMetal1 to the axis, rows
 MIM_CLEAR = 1.7
 PAIR = 3.7
 AXIS = 0.85
 ROW = 1.2
 
 
-def crossed_pair(left, upper_metal):
+def crossed_pair(left, top_metal):
     """The bottom plates of a mirrored capacitor pair change sides across the axis.
 
     The left plate crosses in the upper band and the right one in the lower band, so both cross on Metal5.
@@ -161,7 +162,7 @@ def crossed_pair(left, upper_metal):
     reach = PAIR - 1.0
     rect("Metal5", plate.right, upper[0], reach, upper[1])
     rect("Metal5", -plate.right, lower[0], -reach, lower[1])
-    if upper_metal:
+    if top_metal:
         rect("TopMetal1", AXIS, upper[0], PAIR + 1.0, upper[1])
         rect("TopMetal1", -AXIS, lower[0], -PAIR - 1.0, lower[1])
         cuts("Metal5", AXIS, upper[0], reach, upper[1])
@@ -304,4 +305,5 @@ label("Metal2", "BIASN", -r2_bias.center().x, bottom + 0.5)
 label("TopMetal1", "CP", lead_a.center().x, lead_a.bottom - 0.5)
 label("TopMetal1", "CN", lead_b.center().x, lead_b.bottom - 0.5)
 
+os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 layout.write(out)
