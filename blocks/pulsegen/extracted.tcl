@@ -301,7 +301,11 @@ dict for {window place} $windows {
 # and fringe of TopMetal1 and TopMetal2 as Magic counts them. Each half
 # winding runs from its outer pin to the centre tap, so we split its share
 # equally between the two ends, as in the usual pi model.
-run_magic $work_dir spiral [list extract_spiral $layout $inductor_cell $work_dir]
+set spiral_gds [file join $work_dir spiral.gds]
+if {[catch {exec klayout -zz -r [file join $here spiral_metal.py] -rd gds=$layout -rd cell=$inductor_cell -rd out=$spiral_gds 2>@1} problem]} {
+    fail "cannot keep the metal of $inductor_cell: $problem"
+}
+run_magic $work_dir spiral [list extract_spiral $spiral_gds $inductor_cell $work_dir]
 set pieces [dict create LA 0 LB 0 LC 0]
 set between 0
 set grounds {}
