@@ -1,0 +1,72 @@
+# The core's own extraction: refusals, device names and the spiral's capacitance
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set script [file join $root blocks pulsegen extracted.tcl]
+set layout [file join $root build layout pulsegen_core.gds]
+set schematic [file join $root build pulsegen pulsegen_core.spice]
+set netlist [file join $root build pex pulsegen_core.spice]
+set work [file join $root build tests extracted]
+file mkdir $work
+
+proc run {args} {
+    set status [catch {exec tclsh $::script {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+proc netlist_lines {} {
+    set channel [open $::netlist]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
+test extracted-1.1 {a missing layout stops the extraction} -body {
+    run [file join $::work none.gds] [file join $::work out.spice] $::schematic
+} -match glob -result {1 *none.gds*}
+
+test extracted-1.2 {a wrong argument count stops the extraction} -body {
+    lindex [run $::layout] 0
+} -result 1
+
+test extracted-1.3 {a schematic with no devices to name stops the extraction} -body {
+    run $::layout [file join $::work out.spice] [file join $::root tests cases extract no_devices.spice]
+} -match glob -result {1 *holds no npn13G2*}
+
+test extracted-2.1 {extracted pair devices keep their schematic names and collectors} -body {
+    set found {}
+    foreach line [netlist_lines] {
+        if {[regexp {^(XQ\S*) (\S+) \S+ (\S+) (\S+) npn13G2 Nx=(\d+)} $line -> name collector emitter substrate nx]} {
+            lappend found $name $collector $emitter $substrate $nx
+        }
+    }
+    set found
+} -result {XQ1 CP TAIL VSS 10 XQ2 CN TAIL VSS 10}
+
+test extracted-2.2 {the inductor is the kit device on CP VREG CN and no L element is left} -body {
+    set lines [netlist_lines]
+    list [llength [lsearch -all -regexp $lines {^XL1 CP VREG CN VSS inductor3 }]] [llength [lsearch -all -regexp $lines {^[Ll]}]]
+} -result {1 0}
+
+# The kit's Magic rules for TopMetal1 and TopMetal2 to substrate: area in aF/um2, fringe in aF/um.
+# Applied to the drawn metal with no shielding between turns, they bound the extraction from above.
+test extracted-3.1 {spiral capacitance to substrate against the kit's coefficients on the drawn metal} -body {
+    set output [exec klayout -zz -r [file join $::root wellsizer tests metal_area.py] -rd gds=$::layout -rd cell=inductor3]
+    set hand 0.0
+    foreach {name area perimeter} $output {
+        set rule [dict get {TopMetal1 {5.649 37.383} TopMetal2 {3.233 31.175}} $name]
+        set hand [expr {$hand + ([lindex $rule 0] * $area + [lindex $rule 1] * $perimeter) * 1e-18}]
+    }
+    set extracted 0.0
+    foreach line [netlist_lines] {
+        if {[regexp {^Cspiral_\S+ \S+ VSS (\S+)f$} $line -> femto]} {
+            set extracted [expr {$extracted + $femto * 1e-15}]
+        }
+    }
+    set ratio [expr {$extracted / $hand}]
+    list [expr {$ratio > 0.75 && $ratio <= 1.0}] [format "%.1f fF extracted against %.1f fF" [expr {$extracted * 1e15}] [expr {$hand * 1e15}]]
+} -match glob -result {1 *}
+
+cleanupTests
