@@ -172,6 +172,41 @@ Each figure that wellsizer reports is compared once with a second simulation or 
    * - critical current
      - constant-tail transients of 30 ns at 1.05 and 0.95 times the typical critical current
      - the envelope grows from 5.4 mV to 68 mV above it and falls from 0.21 mV to 0.1 uV below it
+   * - held amplitude, load against tank
+     - the tap's capacitive divider with the 50 ohm load at 6 GHz, 0.50
+     - 0.511, 0.514 and 0.508 at the three corners
+   * - base network settling to 98 %
+     - transient of the core with BIASP stepped by 30 mV and the tail at 0.3 mA
+     - 1.42 ns simulated against 1.48 ns predicted
+   * - spiral capacitance to the substrate
+     - the kit's Magic coefficients for TopMetal1 and TopMetal2 (area and fringe) on the drawn metal, with no shielding between turns
+     - 57.5 fF extracted against 67 fF; the test passes between 75 % and 100 %
+
+Layout
+------
+
+``blocks/pulsegen/layout.py`` draws the core with the kit's PCells (inductor3, npn13G2, cmim, rppd, ptap1) and routes it in the same script, with every placement computed from the sizes file. The inductor sits at the top, kept as its own PCell instance, with its pins on its bottom edge. Everything else hangs below it in a block mirrored about the inductor's axis. CP and CN run straight down from LA and LB as 6 um TopMetal1 trunks, and VREG runs down the axis on TopMetal2. The tank capacitors sit either side of the axis just under the pins, with the tap capacitors further out toward OUTP and OUTN. The quench resistor lies across the axis under them, the pair below it with its emitters joined on the axis, and the cross-coupling capacitors and base resistors below the pair. ptap1 rails and straps tie the substrate to VSS beside every device. Every port is labelled on metal in the top cell, and CP and CN are labelled on their trunks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cell
+     - 168.2 x 233.2 um, 39,232 um2 (the inductor's marker alone is 168.2 x 168.2 um)
+   * - signoff drc
+     - no violation in the kit's KLayout deck (density and antenna rules are not run by the command)
+   * - signoff lvs
+     - 14 devices and 7 ports match; the command extracts the inductor with the kit's KLayout deck
+
+Extraction
+----------
+
+Magic cannot extract the inductor, so the core is signed off on its own extracted netlist (``build/pex/pulsegen_core.spice``, written by ``blocks/pulsegen/extracted.tcl``). Magic extracts the layout with the inductor's instance deleted and its three pins painted back, and the inductor is inserted there as the kit device inductor3, whose lumped model comes from ``spice.include``. The npn13G2 emitters, which Magic alone leaves unconnected, are joined to the Metal1 over each window and counted into Nx. Each device takes the name of the schematic device whose named nets it shares, so that benches can probe it.
+
+The spiral's capacitance to the substrate comes from a second Magic run of the inductor cell alone, cut where the centre tap meets the outer turn. That run reads only the spiral's metal and vias. The PCell covers the spiral with NoFill markers on every metal level, and Magic reads them as obstruction metal and takes them as a shield. With them, the spiral read 16.2 fF, about a quarter of what the kit's own coefficients give for the drawn metal. Without them it reads 57.5 fF (26.4 fF on the LA half, 28.8 fF on the LB half and 2.3 fF on the tap lead). Each half winding's share is split equally between its two ends, so CP gets 13.2 fF, CN 14.4 fF and VREG 29.9 fF. The 14.1 fF that Magic finds between the spiral's pieces is left out, because the model holds the capacitance between the ends.
+
+The command reports 215.4 fF of wiring on this netlist (157.9 fF from the core and 57.5 fF from the spiral). Seen from the outputs with the tail at 3 mA, the tank resonates at 6.09 GHz on the schematic and at 5.91 GHz on the extracted netlist (AC runs of both netlists at the typical corner).
 
 Rules for the parts still to come
 ---------------------------------

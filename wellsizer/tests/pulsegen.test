@@ -177,6 +177,44 @@ print loss
     expr {[ratio [dict get $values loss] [dict get $sizes inductor_loss]] < 0.05}
 } -result 1
 
+test pulsegen-3.4 {held amplitude at the load against the tank's through the tap's divider, at every corner} -body {
+    set sizes [wellsizer::sizes::read $::sizes_file]
+    set omega [expr {2.0 * acos(-1) * [dict get $sizes centre_frequency]}]
+    set load [dict get $sizes load_resistance]
+    set shunt [expr {$omega * [dict get $sizes tap_shunt_cap_farads]}]
+    set series [expr {-1.0 / ($omega * [dict get $sizes tap_series_cap_farads])}]
+    # load in parallel with the shunt capacitor, then the divider with the series one
+    set real [expr {$load / (1.0 + ($load * $shunt)**2)}]
+    set imaginary [expr {-($load**2) * $shunt / (1.0 + ($load * $shunt)**2)}]
+    set divider [expr {hypot($real, $imaginary) / hypot($real, $imaginary + $series)}]
+    set errors {}
+    foreach corner {typical slow_hot_low fast_cold_high} {
+        set simulated [expr {[dict get $sizes held_$corner] / [dict get $sizes held_tank_$corner]}]
+        lappend errors [expr {[ratio $simulated $divider] < 0.10}]
+    }
+    set errors
+} -result {1 1 1}
+
+test pulsegen-3.5 {base network settling against a transient of the core with BIASP stepped} -body {
+    set sizes [wellsizer::sizes::read $::sizes_file]
+    set supply [dict get $sizes supply]
+    set deck [bench [typical] "ITAIL TAIL 0 dc 0.3m
+VSTEP BIASP VREG pulse(0 30m 1n 1p 1p 100n 200n)
+.control
+set num_threads=1
+tran 1p 12n
+let offset = v(bp) - v(bn)
+meas tran settled find offset at=11n
+meas tran reached when offset=\{0.98 * settled\} rise=1
+let settle = reached - 1n
+print settle
+.endc"]
+    set deck [string map [list "VBP BIASP 0 $supply\n" ""] $deck]
+    set values [wellsizer::spice::values [wellsizer::spice::run [file join $::work settle] $deck] settle settle]
+    set predicted [expr {log(50.0) * [dict get $sizes base_res_ohms] * ([dict get $sizes cross_cap_farads] + [dict get $sizes device_base_cap])}]
+    list [expr {[ratio [dict get $values settle] $predicted] < 0.25}] [dict get $values settle] $predicted
+} -match glob -result {1 *}
+
 # Critical current: just above it the tank grows, just below it dies out (design-review finding 1)
 
 proc envelope {name current} {
