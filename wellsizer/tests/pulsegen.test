@@ -65,8 +65,23 @@ proc typical {} {
 
 # Design file and sizes file readers
 
+# The committed design file with one line changed by a regsub
+proc design_variant {name pattern replacement} {
+    set channel [open [file join $::root blocks pulsegen design.tcl]]
+    set text [read $channel]
+    close $channel
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "design.tcl has no line matching $pattern"
+    }
+    set path [file join $::work $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 test pulsegen-1.1 {a design file without a choice is refused} -body {
-    wellsizer::pulsegen::design [file join $::cases design_missing.tcl]
+    wellsizer::pulsegen::design [design_variant missing {^set pair_nx .*$} {}]
 } -returnCodes error -match glob -result {*no value for pair_nx*}
 
 test pulsegen-1.2 {a garbled design file is refused} -body {
@@ -74,11 +89,11 @@ test pulsegen-1.2 {a garbled design file is refused} -body {
 } -returnCodes error -match glob -result {*design_garbled.tcl:*}
 
 test pulsegen-1.3 {an unknown design choice is refused} -body {
-    wellsizer::pulsegen::design [file join $::cases design_unknown.tcl]
+    wellsizer::pulsegen::design [design_variant unknown {^set pair_nx .*$} "&\nset tank_colour 3"]
 } -returnCodes error -match glob -result {*unknown design choice tank_colour*}
 
 test pulsegen-1.4 {a choice that is no number is refused} -body {
-    wellsizer::pulsegen::design [file join $::cases design_word.tcl]
+    wellsizer::pulsegen::design [design_variant word {^set tap_ratio .*$} {set tap_ratio four}]
 } -returnCodes error -match glob -result {*tap_ratio is "four"*}
 
 test pulsegen-1.5 {a missing design file is refused} -body {
@@ -247,15 +262,7 @@ test pulsegen-4.2 {five percent below the reported critical current the oscillat
 # Peak spike current against twice the hot corner's critical current, through the whole command
 
 proc size_with_peak {name peak} {
-    set sizes [wellsizer::sizes::read $::sizes_file]
-    set design [file join $::work $name.tcl]
-    set channel [open [file join $::root blocks pulsegen design.tcl]]
-    set text [read $channel]
-    close $channel
-    regsub -line {^set spike_peak_current .*$} $text "set spike_peak_current $peak" text
-    set channel [open $design w]
-    puts $channel $text
-    close $channel
+    set design [design_variant $name {^set spike_peak_current .*$} "set spike_peak_current $peak"]
     set out [file join $::work $name.sizes]
     file delete $out
     set status [catch {exec tclsh [file join $::root wellsizer wellsizer] size pulsegen -design $design \
