@@ -56,7 +56,7 @@ The plan expected a Q near 15. With the current crowded into one skin depth on T
 Sizing
 ------
 
-wellsizer first characterises the kit's devices at the typical corner with one short ngspice run. The npn13G2 (Nx = 10) is biased at half the tuning current of 3 mA, and its base capacitance (collector held) and collector and feedback capacitances (base held) are read at 6 GHz. Two MIMs and two lengths of rppd at each width give the area and edge capacitance and the sheet and head resistance. The sizes then follow from the design choices in ``blocks/pulsegen/design.tcl``.
+wellsizer first characterises the kit's devices at the typical corner with two short ngspice runs. The first sweeps the fT of a single-emitter npn13G2 against current (read at 20 GHz, on the -20 dB per decade slope) and measures two MIMs and two lengths of rppd at each width, which give the area and edge capacitance and the sheet and head resistance. The fT peaks at 344 GHz near 2.56 mA per emitter. The pair's Nx is the smallest that carries the pair current of the design file (16 mA, the whole planned spike in one device) at no more than that current per emitter, which gives Nx = 7. The second run biases an Nx = 7 device at half the tuning current of 3 mA and reads its base capacitance (collector held) and its collector and feedback capacitances (base held) at 6 GHz. The sizes then follow from the design choices in ``blocks/pulsegen/design.tcl``.
 
 The load tap is a two-capacitor L-section. The shunt capacitor across the 50 ohm load is set by its Q (1.0 at 6 GHz), and the series capacitor is then the one that makes the load look like 200 ohm in parallel with a capacitance, seen from the collector. The cross-coupling capacitor gives a coupling ratio k = (Ccc - Cbc) / (Ccc + Cb) of 0.8 onto the opposite base. The quench resistor takes half the tank's conductance, so its conductance equals the sum of the load's, the inductor's and the base network's. The tank capacitor is what the inductor needs at 6 GHz less what the devices, the coupling capacitors (with their Miller factors) and the tap bring.
 
@@ -67,11 +67,11 @@ The load tap is a two-capacitor L-section. The shunt capacitor across the 50 ohm
      - Value
      - Drawn
    * - C1, C2 tank (each)
-     - 394 fF
-     - cap_cmim 16.16 x 16.16 um
+     - 402 fF
+     - cap_cmim 16.31 x 16.31 um
    * - C3, C4 cross-coupling
-     - 320 fF
-     - cap_cmim 14.56 x 14.56 um
+     - 234 fF
+     - cap_cmim 12.45 x 12.45 um
    * - C5, C6 tap series
      - 645 fF
      - cap_cmim 20.68 x 20.68 um
@@ -86,7 +86,7 @@ The load tap is a two-capacitor L-section. The shunt capacitor across the 50 ohm
      - rppd 1 x 3.62 um
    * - Q1, Q2 pair
      - npn13G2
-     - Nx = 10
+     - Nx = 7
 
 The whole tank then holds 1.02 pF differential, for a resonance of 6.00 GHz.
 
@@ -103,17 +103,17 @@ The closed form 4 VT / (k Rp) leaves out the npn13G2's emitter and base resistan
      - Held at the load, 2 x critical
      - Held across the tank
    * - typical (tt, 27 C)
-     - 2.32 mA
-     - 181 mV
-     - 353 mV
+     - 2.50 mA
+     - 194 mV
+     - 380 mV
    * - slow_hot_low (wcs, 85 C)
-     - 3.13 mA
-     - 231 mV
-     - 450 mV
+     - 3.48 mA
+     - 256 mV
+     - 498 mV
    * - fast_cold_high (bcs, -40 C)
-     - 1.62 mA
-     - 132 mV
-     - 259 mV
+     - 1.71 mA
+     - 139 mV
+     - 273 mV
 
 The held amplitude is at a constant tail current and is only an indication. The amplitude row is measured on the pulse bench, which comes with the spike path.
 
@@ -131,8 +131,12 @@ Budgets
      - Margin
    * - planned peak spike current against twice the critical current at slow_hot_low
      - 16 mA
-     - at least 6.26 mA
-     - 156 %
+     - at least 6.96 mA
+     - 130 %
+   * - planned peak spike current against Nx times the current of peak fT
+     - 16 mA
+     - at most 17.95 mA
+     - 12 %
    * - quench conductance against the next largest tank loss (the inductor)
      - 7.46 mS
      - at least 4.65 mS
@@ -142,9 +146,9 @@ Budgets
      - 5 to 7 GHz
      - 17 % to the upper bound
    * - base network settling to 98 % against half a clock period (finding 6)
-     - 1.48 ns
+     - 1.08 ns
      - at most 2.5 ns
-     - 70 %
+     - 131 %
 
 Checks against second simulations
 ---------------------------------
@@ -162,7 +166,7 @@ Each figure that wellsizer reports is compared once with a second simulation or 
      - within 1 % at the first geometry; the test passes within 10 % and fails a wrong turn count or a factor of 2
    * - tank resonance
      - ngspice AC run of the xschem netlist of the core with the tail at 3 mA, peak of the differential impedance
-     - 6.000 GHz against 6.000 GHz predicted (within the 7.5 MHz step)
+     - 6.04 GHz simulated against 6.00 GHz predicted
    * - load tap
      - AC run of the tap alone at 6 GHz
      - 199.9 ohm against 200 ohm designed
@@ -171,13 +175,13 @@ Each figure that wellsizer reports is compared once with a second simulation or 
      - 4.58 mS against 4.65 mS
    * - critical current
      - constant-tail transients of 30 ns at 1.05 and 0.95 times the typical critical current
-     - the envelope grows from 5.4 mV to 68 mV above it and falls from 0.21 mV to 0.1 uV below it
+     - the envelope grows from 4.6 mV to 74 mV above it and falls from 0.23 mV to 0.22 uV below it
    * - held amplitude, load against tank
      - the tap's capacitive divider with the 50 ohm load at 6 GHz, 0.50
-     - 0.511, 0.514 and 0.508 at the three corners
+     - 0.512, 0.514 and 0.509 at the three corners
    * - base network settling to 98 %
      - transient of the core with BIASP stepped by 30 mV and the tail at 0.3 mA
-     - 1.42 ns simulated against 1.48 ns predicted
+     - 1.04 ns simulated against 1.08 ns predicted
    * - spiral capacitance to the substrate
      - the kit's Magic coefficients for TopMetal1 and TopMetal2 (area and fringe) on the drawn metal, with no shielding between turns
      - 57.5 fF extracted against 67 fF; the test passes between 75 % and 100 %
@@ -193,7 +197,7 @@ Layout
    * - Figure
      - Value
    * - cell
-     - 168.2 x 233.2 um, 39,232 um2 (the inductor's marker alone is 168.2 x 168.2 um)
+     - 168.2 x 231.1 um, 38,877 um2 (the inductor's marker alone is 168.2 x 168.2 um)
    * - signoff drc
      - no violation in the kit's KLayout deck (density and antenna rules are not run by the command)
    * - signoff lvs
@@ -206,7 +210,7 @@ Magic cannot extract the inductor, so the core is signed off on its own extracte
 
 The spiral's capacitance to the substrate comes from a second Magic run of the inductor cell alone, cut where the centre tap meets the outer turn. That run reads only the spiral's metal and vias. The PCell covers the spiral with NoFill markers on every metal level, and Magic reads them as obstruction metal and takes them as a shield. With them, the spiral read 16.2 fF, about a quarter of what the kit's own coefficients give for the drawn metal. Without them it reads 57.5 fF (26.4 fF on the LA half, 28.8 fF on the LB half and 2.3 fF on the tap lead). Each half winding's share is split equally between its two ends, so CP gets 13.2 fF, CN 14.4 fF and VREG 29.9 fF. The 14.1 fF that Magic finds between the spiral's pieces is left out, because the model holds the capacitance between the ends.
 
-The command reports 215.4 fF of wiring on this netlist (157.9 fF from the core and 57.5 fF from the spiral). Seen from the outputs with the tail at 3 mA, the tank resonates at 6.09 GHz on the schematic and at 5.91 GHz on the extracted netlist (AC runs of both netlists at the typical corner).
+The command reports 199.1 fF of wiring on this netlist (141.6 fF from the core and 57.5 fF from the spiral). Seen from the outputs with the tail at 3 mA, the tank resonates at 6.08 GHz on the schematic and at 5.92 GHz on the extracted netlist (AC runs of both netlists at the typical corner).
 
 Rules for the parts still to come
 ---------------------------------

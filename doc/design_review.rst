@@ -44,7 +44,7 @@ First review
      - The base network's time constant left out the coupling capacitor, so only part of the 30 mV offset remains at the clock edge.
      - polarity margin
      - 1 kohm base resistors, and the time constant counts the coupling capacitor and the base's own capacitance. wellsizer checks settling to 98 % within half a clock period as a budget.
-     - the budget in ``wellsizer size pulsegen`` (1.48 ns against 2.5 ns); the polarity row is pending (``pulsegen:spec:polarity``)
+     - the budget in ``wellsizer size pulsegen`` (1.08 ns against 2.5 ns); the polarity row is pending (``pulsegen:spec:polarity``)
    * - 7
      - 52 transient runs at 2 minutes each fill the CI hour on two cores.
      - CI time-out

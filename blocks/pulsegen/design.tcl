@@ -16,8 +16,10 @@ set tap_shunt_q 1.0
 set quench_share 0.5
 set quench_width 8.0e-6
 
-# pair and base network
-set pair_nx 10
+# pair: the largest tail current one device must carry at its peak fT
+set pair_current 16.0e-3
+
+# cross-coupling and base network
 set coupling_ratio 0.8
 set base_resistance 1000.0
 set base_width 1.0e-6

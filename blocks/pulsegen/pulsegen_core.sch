@@ -16,26 +16,26 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=CP}
 C {lab_pin.sym} -40 0 0 0 {name=l2 lab=VREG}
 C {lab_pin.sym} 0 30 0 0 {name=l3 lab=CN}
 C {lab_pin.sym} 30 30 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 160 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 160 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=7}
 C {lab_pin.sym} 180 -30 0 0 {name=l5 lab=CP}
 C {lab_pin.sym} 140 0 0 0 {name=l6 lab=BP}
 C {lab_pin.sym} 180 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 180 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 320 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10}
+C {sg13g2_pr/npn13G2.sym} 320 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=7}
 C {lab_pin.sym} 340 -30 0 0 {name=l9 lab=CN}
 C {lab_pin.sym} 300 0 0 0 {name=l10 lab=BN}
 C {lab_pin.sym} 340 30 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 340 0 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C1 model=cap_cmim spiceprefix=X w=1.6160e-05 l=1.6160e-05 m=1}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C1 model=cap_cmim spiceprefix=X w=1.6310e-05 l=1.6310e-05 m=1}
 C {lab_pin.sym} 480 -30 0 0 {name=l13 lab=CP}
 C {lab_pin.sym} 480 30 0 0 {name=l14 lab=CN}
-C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=C2 model=cap_cmim spiceprefix=X w=1.6160e-05 l=1.6160e-05 m=1}
+C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=C2 model=cap_cmim spiceprefix=X w=1.6310e-05 l=1.6310e-05 m=1}
 C {lab_pin.sym} 640 -30 0 0 {name=l15 lab=CN}
 C {lab_pin.sym} 640 30 0 0 {name=l16 lab=CP}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C3 model=cap_cmim spiceprefix=X w=1.4560e-05 l=1.4560e-05 m=1}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C3 model=cap_cmim spiceprefix=X w=1.2450e-05 l=1.2450e-05 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l17 lab=CP}
 C {lab_pin.sym} 800 30 0 0 {name=l18 lab=BN}
-C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C4 model=cap_cmim spiceprefix=X w=1.4560e-05 l=1.4560e-05 m=1}
+C {sg13g2_pr/cap_cmim.sym} 960 0 0 0 {name=C4 model=cap_cmim spiceprefix=X w=1.2450e-05 l=1.2450e-05 m=1}
 C {lab_pin.sym} 960 -30 0 0 {name=l19 lab=CN}
 C {lab_pin.sym} 960 30 0 0 {name=l20 lab=BP}
 C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=C5 model=cap_cmim spiceprefix=X w=2.0680e-05 l=2.0680e-05 m=1}

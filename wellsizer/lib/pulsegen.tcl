@@ -10,7 +10,7 @@ namespace eval ::wellsizer::pulsegen {
     variable choices {
         centre_frequency inductor_turns inductor_width inductor_space inductor_diameter
         load_resistance tap_ratio tap_shunt_q quench_share quench_width
-        pair_nx coupling_ratio base_resistance base_width
+        pair_current coupling_ratio base_resistance base_width
         supply tune_current clock_frequency spike_peak_current
     }
 
@@ -20,6 +20,10 @@ namespace eval ::wellsizer::pulsegen {
     variable grid 0.01e-6
     variable mim_min 1.14e-6
     variable poly_min 0.5e-6
+    variable nx_max 10
+
+    # Emitter currents of the single-emitter fT sweep
+    variable ft_currents {0.4e-3 0.55e-3 0.75e-3 1.0e-3 1.35e-3 1.8e-3 2.4e-3 3.2e-3 4.2e-3 5.6e-3 7.5e-3 10e-3}
 
     # Critical-current search: bracket, rounds and points per round
     variable search_low 0.3e-3
@@ -69,9 +73,6 @@ proc ::wellsizer::pulsegen::design {path} {
     if {[dict get $design quench_share] >= 1.0 || [dict get $design coupling_ratio] >= 1.0} {
         fail "$path: quench_share and coupling_ratio must be below 1"
     }
-    if {[dict get $design pair_nx] != int([dict get $design pair_nx]) || [dict get $design pair_nx] > 10} {
-        fail "$path: pair_nx must be a whole number from 1 to 10 (npn13G2)"
-    }
     return $design
 }
 
@@ -84,32 +85,28 @@ proc ::wellsizer::pulsegen::um {value} {
     return [format %.6g [expr {$value * 1e6}]]u
 }
 
-# Short ngspice runs at the typical corner: the pair device, MIM and rppd
-proc ::wellsizer::pulsegen::device_deck {design corner} {
-    set nx [expr {int([dict get $design pair_nx])}]
+# Short ngspice runs at the typical corner: the passives and a single-emitter fT sweep
+proc ::wellsizer::pulsegen::passive_deck {design corner} {
+    variable ft_currents
     set supply [dict get $design supply]
-    set bias [expr {[dict get $design tune_current] / 2.0}]
-    set frequency [dict get $design centre_frequency]
     set width [dict get $design quench_width]
     set base [dict get $design base_width]
-    return [string map [list @corner [wellsizer::spice::corner_lines $corner] @nx $nx @supply $supply \
-        @bias $bias @frequency $frequency @quench [um $width] @base [um $base]] {* wellsizer device characterisation
+    set sweep {}
+    set names {}
+    set number 0
+    foreach current $ft_currents {
+        incr number
+        append sweep "XQF$number cf$number bf$number ef$number 0 npn13G2 Nx=1\n"
+        append sweep "VCF$number cf$number 0 dc $supply\nVBF$number bf$number 0 dc $supply ac 1\n"
+        append sweep "IEF$number ef$number 0 dc $current\nCEF$number ef$number 0 1u\n"
+        append names "let ft$number = 20e9 * mag(i(vcf$number) / i(vbf$number))\nprint ft$number\n"
+    }
+    return [string map [list @corner [wellsizer::spice::corner_lines $corner] @sweep $sweep @names $names \
+        @quench [um $width] @base [um $base]] {* wellsizer passive and fT characterisation
 @corner
 
-* pair device, base driven, collector held
-XQB cb bb eb 0 npn13G2 Nx=@nx
-VCB cb 0 dc @supply
-VBB bb 0 dc @supply ac 1
-IEB eb 0 dc @bias
-CEB eb 0 1u
-
-* pair device, collector driven, base held
-XQC cc bc ec 0 npn13G2 Nx=@nx
-VCC cc 0 dc @supply ac 1
-VBC bc 0 dc @supply
-IEC ec 0 dc @bias
-CEC ec 0 1u
-
+* fT of one emitter against current, read at 20 GHz on the -20 dB/decade slope
+@sweep
 * MIM at two sizes
 XM1 m1 0 cap_cmim w=20u l=20u m=1
 XM2 m2 0 cap_cmim w=10u l=10u m=1
@@ -133,25 +130,105 @@ let quench_short = -1/i(vr1)
 let quench_long = -1/i(vr2)
 let base_short = -1/i(vr3)
 let base_long = -1/i(vr4)
+print quench_short quench_long base_short base_long
+ac lin 1 20e9 20e9
+@names
+let mim_large = abs(imag(i(vm1)))/(2*pi*20e9)
+let mim_small = abs(imag(i(vm2)))/(2*pi*20e9)
+print mim_large mim_small
+.endc
+.end}]
+}
+
+# The pair device at its size, biased at half the tuning current
+proc ::wellsizer::pulsegen::pair_deck {design nx corner} {
+    set supply [dict get $design supply]
+    set bias [expr {[dict get $design tune_current] / 2.0}]
+    set frequency [dict get $design centre_frequency]
+    return [string map [list @corner [wellsizer::spice::corner_lines $corner] @nx $nx @supply $supply \
+        @bias $bias @frequency $frequency] {* wellsizer pair device characterisation
+@corner
+
+* base driven, collector held
+XQB cb bb eb 0 npn13G2 Nx=@nx
+VCB cb 0 dc @supply
+VBB bb 0 dc @supply ac 1
+IEB eb 0 dc @bias
+CEB eb 0 1u
+
+* collector driven, base held
+XQC cc bc ec 0 npn13G2 Nx=@nx
+VCC cc 0 dc @supply ac 1
+VBC bc 0 dc @supply
+IEC ec 0 dc @bias
+CEC ec 0 1u
+
+.control
+set num_threads=1
+op
 let pair_vbe = v(bb) - v(eb)
-print quench_short quench_long base_short base_long pair_vbe
+print pair_vbe
 ac lin 1 @frequency @frequency
 let omega = 2*pi*@frequency
 let base_cap = abs(imag(i(vbb)))/omega
 let collector_cap = abs(imag(i(vcc)))/omega
 let feedback_cap = abs(imag(i(vbc)))/omega
-let mim_large = abs(imag(i(vm1)))/omega
-let mim_small = abs(imag(i(vm2)))/omega
-print base_cap collector_cap feedback_cap mim_large mim_small
+print base_cap collector_cap feedback_cap
 .endc
 .end}]
 }
 
+# Current of peak fT, from a parabola through the sweep's best point and its neighbours in log current
+proc ::wellsizer::pulsegen::peak_ft {currents values} {
+    set best 0
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        if {[lindex $values $index] > [lindex $values $best]} {
+            set best $index
+        }
+    }
+    if {$best == 0 || $best == [llength $values] - 1} {
+        fail [format "the fT sweep peaks at its end (%.3g mA), so the current of peak fT is not found" \
+            [expr {[lindex $currents $best] * 1e3}]]
+    }
+    lassign [lrange $values $best-1 $best+1] low middle high
+    set step [expr {log([lindex $currents $best+1] / [lindex $currents $best])}]
+    set shift [expr {0.5 * ($low - $high) / ($low - 2.0 * $middle + $high)}]
+    return [list [expr {[lindex $currents $best] * exp($shift * $step)}] $middle]
+}
+
+# The pair's Nx: the pair current in one device at most at its peak-fT current
+proc ::wellsizer::pulsegen::pair_size {design ft_current} {
+    variable nx_max
+    set nx [expr {int(ceil([dict get $design pair_current] / $ft_current - 1e-9))}]
+    if {$nx > $nx_max} {
+        fail [format "a pair current of %.3g mA needs npn13G2 Nx = %d, above the model's %d" \
+            [expr {[dict get $design pair_current] * 1e3}] $nx $nx_max]
+    }
+    return [expr {max($nx, 1)}]
+}
+
 proc ::wellsizer::pulsegen::characterise {design limits folder} {
+    variable ft_currents
     set corner [wellsizer::limits::corner $limits typical]
-    set output [wellsizer::spice::run [file join $folder devices] [device_deck $design $corner]]
-    set names {quench_short quench_long base_short base_long pair_vbe base_cap collector_cap feedback_cap mim_large mim_small}
-    return [wellsizer::spice::values $output $names "device characterisation"]
+    set output [wellsizer::spice::run [file join $folder passives] [passive_deck $design $corner]]
+    set names {quench_short quench_long base_short base_long mim_large mim_small}
+    set ft_names {}
+    for {set number 1} {$number <= [llength $ft_currents]} {incr number} {
+        lappend ft_names ft$number
+    }
+    set figures [wellsizer::spice::values $output [concat $names $ft_names] "passive characterisation"]
+    set values [lmap name $ft_names {dict get $figures $name}]
+    lassign [peak_ft $ft_currents $values] current peak
+    foreach name $ft_names {
+        dict unset figures $name
+    }
+    dict set figures ft_current $current
+    dict set figures ft_peak $peak
+    set nx [pair_size $design $current]
+    dict set figures nx $nx
+
+    set output [wellsizer::spice::run [file join $folder pair] [pair_deck $design $nx $corner]]
+    return [dict merge $figures [wellsizer::spice::values $output {pair_vbe base_cap collector_cap feedback_cap} "pair characterisation"]]
 }
 
 # MIM side for a capacitance, from area and perimeter terms of two sizes
@@ -190,10 +267,11 @@ proc ::wellsizer::pulsegen::size {design figures} {
     set frequency [dict get $design centre_frequency]
     set omega [expr {2.0 * $pi * $frequency}]
     set sizes {}
-    foreach key {inductor_turns inductor_width inductor_space inductor_diameter pair_nx centre_frequency
+    foreach key {inductor_turns inductor_width inductor_space inductor_diameter centre_frequency
             supply load_resistance tune_current clock_frequency spike_peak_current base_resistance} {
         dict set sizes $key [dict get $design $key]
     }
+    dict set sizes pair_nx [dict get $figures nx]
 
     # inductor
     set inductor [wellsizer::inductor::model [dict get $design inductor_turns] [dict get $design inductor_width] \
@@ -442,6 +520,8 @@ proc ::wellsizer::pulsegen::budgets {sizes figures critical limits} {
     set list {}
     lappend list [list "peak spike current against twice the critical current at $hot" \
         [dict get $sizes spike_peak_current] [expr {2.0 * [dict get $critical $hot critical]}] min A]
+    lappend list [list "peak spike current against Nx times the current of peak fT" \
+        [dict get $sizes spike_peak_current] [expr {[dict get $sizes pair_nx] * [dict get $figures ft_current]}] max A]
     set other [expr {max([dict get $sizes tap_loss], [dict get $sizes inductor_loss], [dict get $sizes base_loss])}]
     lappend list [list "quench resistor against the next largest tank loss" \
         [dict get $sizes quench_loss] $other min S]

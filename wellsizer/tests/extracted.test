@@ -16,6 +16,14 @@ proc run {args} {
     return [list $status $output]
 }
 
+proc pair_nx {} {
+    set channel [open [file join $::root blocks pulsegen pulsegen.sizes]]
+    set text [read $channel]
+    close $channel
+    regexp -line {^pair_nx (\d+)$} $text -> nx
+    return $nx
+}
+
 proc netlist_lines {} {
     set channel [open $::netlist]
     set lines [split [read $channel] \n]
@@ -43,7 +51,7 @@ test extracted-2.1 {extracted pair devices keep their schematic names and collec
         }
     }
     set found
-} -result {XQ1 CP TAIL VSS 10 XQ2 CN TAIL VSS 10}
+} -result [list XQ1 CP TAIL VSS [pair_nx] XQ2 CN TAIL VSS [pair_nx]]
 
 test extracted-2.2 {the inductor is the kit device on CP VREG CN and no L element is left} -body {
     set lines [netlist_lines]

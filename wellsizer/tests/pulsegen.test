@@ -81,15 +81,15 @@ proc design_variant {name pattern replacement} {
 }
 
 test pulsegen-1.1 {a design file without a choice is refused} -body {
-    wellsizer::pulsegen::design [design_variant missing {^set pair_nx .*$} {}]
-} -returnCodes error -match glob -result {*no value for pair_nx*}
+    wellsizer::pulsegen::design [design_variant missing {^set coupling_ratio .*$} {}]
+} -returnCodes error -match glob -result {*no value for coupling_ratio*}
 
 test pulsegen-1.2 {a garbled design file is refused} -body {
     wellsizer::pulsegen::design [file join $::cases design_garbled.tcl]
 } -returnCodes error -match glob -result {*design_garbled.tcl:*}
 
 test pulsegen-1.3 {an unknown design choice is refused} -body {
-    wellsizer::pulsegen::design [design_variant unknown {^set pair_nx .*$} "&\nset tank_colour 3"]
+    wellsizer::pulsegen::design [design_variant unknown {^set coupling_ratio .*$} "&\nset tank_colour 3"]
 } -returnCodes error -match glob -result {*unknown design choice tank_colour*}
 
 test pulsegen-1.4 {a choice that is no number is refused} -body {
