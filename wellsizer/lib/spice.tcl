@@ -5,7 +5,6 @@ package provide wellsizer::spice 0.1
 
 namespace eval ::wellsizer::spice {
     variable jobs 2
-    variable timeout_steps 0
     if {[info exists ::env(WELLSIZER_JOBS)] && [string is integer -strict $::env(WELLSIZER_JOBS)]} {
         set jobs [expr {max(1, $::env(WELLSIZER_JOBS))}]
     }
