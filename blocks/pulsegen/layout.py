@@ -1,4 +1,5 @@
 # Layout of pulsegen_core, the LC oscillator core of the pulse generator
+# KLayout exits 0 on SystemExit, so a failure raises RuntimeError, which exits 1.
 import math
 import os
 
@@ -7,16 +8,20 @@ import pya
 # sizes
 values = {}
 with open(sizes) as file:
-    for line in file:
+    for number, line in enumerate(file, 1):
         words = line.split("#")[0].split()
-        if len(words) == 2:
-            values[words[0]] = float(words[1])
+        if not words:
+            continue
+        try:
+            key, value = words
+            values[key] = float(value)
+        except ValueError:
+            raise RuntimeError(f"layout.py: {sizes}:{number}: not a 'key number' line")
 
 
 def microns(key):
-    # the sizer names the tap capacitors tap_series_cap_w and so on
     if key not in values:
-        key = key.replace("_w", "_cap_w").replace("_l", "_cap_l")
+        raise RuntimeError(f"layout.py: {sizes} has no {key}")
     return values[key] * 1e6
 
 
@@ -184,10 +189,10 @@ c2 = twin(c1)
 crossed_pair(c1, True)
 c1_mim = extent(c1, "MIM")
 
-c5 = capacitor("tap_series", c1_mim.left - 2.4, tank_top)
+c5 = capacitor("tap_series_cap", c1_mim.left - 2.4, tank_top)
 c5_mim, c5_plate = extent(c5, "MIM"), extent(c5, "Metal5")
 landing = (c5_mim.left - MIM_CLEAR - 2.2, c5_mim.left - MIM_CLEAR)
-c7 = capacitor("tap_shunt", landing[0] - 1.4, tank_top)
+c7 = capacitor("tap_shunt_cap", landing[0] - 1.4, tank_top)
 c6, c8 = twin(c5), twin(c7)
 c7_mim, c7_plate = extent(c7, "MIM"), extent(c7, "Metal5")
 

@@ -5,6 +5,7 @@
 # shield, which cuts the spiral's fringe capacitance to the substrate to
 # about a third, so they and the other markers are left out here.
 
+# KLayout exits 0 on SystemExit, so a failure raises RuntimeError, which exits 1.
 import klayout.db as db
 
 METALS = {8, 10, 30, 50, 67, 126, 134}
@@ -14,7 +15,7 @@ PURPOSES = {0, 2, 25}
 source = db.Layout()
 source.read(gds)
 if not source.has_cell(cell):
-    raise SystemExit(f"spiral_metal.py: {gds} holds no cell {cell}")
+    raise RuntimeError(f"spiral_metal.py: {gds} holds no cell {cell}")
 
 target = db.Layout()
 target.dbu = source.dbu
@@ -30,5 +31,5 @@ for index in source.layer_indexes():
             kept += 1
             shapes.next()
 if not kept:
-    raise SystemExit(f"spiral_metal.py: the cell {cell} holds no metal")
+    raise RuntimeError(f"spiral_metal.py: the cell {cell} holds no metal")
 target.write(out)
