@@ -32,18 +32,11 @@ proc femto {value} {
     return [format %.6gf [expr {$value * 1e15}]]
 }
 
-# sizes
+# sizes, through wellsizer's own reader
+source [file join [file dirname [file dirname $here]] wellsizer lib sizes.tcl]
 proc read_sizes {path} {
-    set sizes [dict create]
-    foreach line [split [read_text $path] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 2} {
-            fail "$path: cannot read the line '$line'"
-        }
-        dict set sizes {*}$line
+    if {[catch {wellsizer::sizes::read $path} sizes]} {
+        fail $sizes
     }
     foreach key {inductor_width inductor_space inductor_diameter inductor_turns} {
         if {![dict exists $sizes $key]} {
@@ -162,19 +155,18 @@ foreach fact $facts {
 
 # drawn inductor against the sizes
 if {$inductor_text eq ""} {
-    puts "note: $inductor_cell carries no text with its parameters, so its sizes were not compared"
-} else {
-    foreach {word key scale tolerance} {
-        width inductor_width 1e6 0.051 space inductor_space 1e6 0.051
-        diameter inductor_diameter 1e6 0.0051 turns inductor_turns 1 0
-    } {
-        if {![regexp "$word=(\[0-9.\]+)" $inductor_text -> drawn]} {
-            fail "cannot read $word in the inductor's text '$inductor_text'"
-        }
-        set wanted [expr {[dict get $sizes $key] * $scale}]
-        if {abs($drawn - $wanted) > $tolerance} {
-            fail "the drawn inductor has $word $drawn, pulsegen.sizes gives $wanted"
-        }
+    fail "$inductor_cell carries no text with its parameters, so its sizes cannot be compared with pulsegen.sizes"
+}
+foreach {word key scale tolerance} {
+    width inductor_width 1e6 0.051 space inductor_space 1e6 0.051
+    diameter inductor_diameter 1e6 0.0051 turns inductor_turns 1 0
+} {
+    if {![regexp "$word=(\[0-9.\]+)" $inductor_text -> drawn]} {
+        fail "cannot read $word in the inductor's text '$inductor_text'"
+    }
+    set wanted [expr {[dict get $sizes $key] * $scale}]
+    if {abs($drawn - $wanted) > $tolerance} {
+        fail "the drawn inductor has $word $drawn, pulsegen.sizes gives $wanted"
     }
 }
 

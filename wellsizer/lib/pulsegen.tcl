@@ -5,7 +5,6 @@ package provide wellsizer::pulsegen 0.1
 
 namespace eval ::wellsizer::pulsegen {
     variable pi [expr {acos(-1)}]
-    variable thermal_voltage 0.025852
 
     variable choices {
         centre_frequency inductor_turns inductor_width inductor_space inductor_diameter
@@ -102,7 +101,7 @@ proc ::wellsizer::pulsegen::passive_deck {design corner} {
         append names "let ft$number = 20e9 * mag(i(vcf$number) / i(vbf$number))\nprint ft$number\n"
     }
     return [string map [list @corner [wellsizer::spice::corner_lines $corner] @sweep $sweep @names $names \
-        @quench [um $width] @base [um $base]] {* wellsizer passive and fT characterisation
+        @quench [um $width] @base [um $base] @frequency [dict get $design centre_frequency]] {* wellsizer passive and fT characterisation
 @corner
 
 * fT of one emitter against current, read at 20 GHz on the -20 dB/decade slope
@@ -133,8 +132,9 @@ let base_long = -1/i(vr4)
 print quench_short quench_long base_short base_long
 ac lin 1 20e9 20e9
 @names
-let mim_large = abs(imag(i(vm1)))/(2*pi*20e9)
-let mim_small = abs(imag(i(vm2)))/(2*pi*20e9)
+ac lin 1 @frequency @frequency
+let mim_large = abs(imag(i(vm1)))/(2*pi*@frequency)
+let mim_small = abs(imag(i(vm2)))/(2*pi*@frequency)
 print mim_large mim_small
 .endc
 .end}]
@@ -261,6 +261,15 @@ proc ::wellsizer::pulsegen::poly_length {short long resistance} {
     return [list $length [expr {$head + $slope * $length}]]
 }
 
+# Capacitance from one collector to the differential ground: its own well, its feedback
+# capacitance with the Miller factor of the opposite swing, the coupling capacitor in
+# series with the opposite base, and the tap
+proc ::wellsizer::pulsegen::collector_side {figures cross coupling tap_parallel} {
+    set feedback [dict get $figures feedback_cap]
+    set well [expr {[dict get $figures collector_cap] - $feedback}]
+    return [expr {$well + $feedback * (1.0 + $coupling) + $cross * (1.0 - $coupling) + $tap_parallel}]
+}
+
 # Tank, tap, quench resistor and base network from the design equations
 proc ::wellsizer::pulsegen::size {design figures} {
     variable pi
@@ -302,7 +311,6 @@ proc ::wellsizer::pulsegen::size {design figures} {
     # pair and cross-coupling: k = (Ccc - Cbc) / (Ccc + Cb) on the opposite base
     set base_cap [dict get $figures base_cap]
     set feedback_cap [dict get $figures feedback_cap]
-    set well_cap [expr {[dict get $figures collector_cap] - $feedback_cap}]
     set coupling [dict get $design coupling_ratio]
     set cross [expr {($coupling * $base_cap + $feedback_cap) / (1.0 - $coupling)}]
 
@@ -315,7 +323,7 @@ proc ::wellsizer::pulsegen::size {design figures} {
     set quench [expr {1.0 / $quench_loss}]
 
     # tank capacitor: what the inductor needs less what the devices and tap bring
-    set side [expr {$well_cap + $feedback_cap * (1.0 + $coupling) + $cross * (1.0 - $coupling) + $tap_parallel}]
+    set side [collector_side $figures $cross $coupling $tap_parallel]
     set needed [expr {1.0 / ($omega**2 * $inductance)}]
     set tank [expr {$needed - $side / 2.0 - [dict get $inductor capacitance]}]
     if {$tank <= 0} {
@@ -343,7 +351,7 @@ proc ::wellsizer::pulsegen::size {design figures} {
     # resonance with the drawn values
     set cross_drawn [dict get $sizes cross_cap_farads]
     set coupling_drawn [expr {($cross_drawn - $feedback_cap) / ($cross_drawn + $base_cap)}]
-    set side [expr {$well_cap + $feedback_cap * (1.0 + $coupling_drawn) + $cross_drawn * (1.0 - $coupling_drawn) + $tap_parallel}]
+    set side [collector_side $figures $cross_drawn $coupling_drawn $tap_parallel]
     set total [expr {2.0 * [dict get $sizes tank_cap_farads] + $side / 2.0 + [dict get $inductor capacitance]}]
     dict set sizes resonance [expr {1.0 / (2.0 * $pi * sqrt($inductance * $total))}]
     dict set sizes tank_capacitance $total
