@@ -7,7 +7,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export WELLSIZER_JOBS ?= 2
 
 WELLSIZER := tclsh wellsizer/wellsizer
-SIZES := blocks/pulsegen/pulsegen.sizes
+BLOCK := blocks/pulsegen
+CORE_SIZES := $(BLOCK)/pulsegen_core.sizes
+CORE_SCH := build/pulsegen/pulsegen_core.spice
 CORE_GDS := build/layout/pulsegen_core.gds
 CORE_PEX := build/pex/pulsegen_core.spice
 
@@ -24,11 +26,11 @@ views: size
 
 layout: views
 	mkdir -p build/layout
-	klayout -zz -r blocks/pulsegen/layout.py -rd sizes=$(SIZES) -rd out=$(CORE_GDS)
+	klayout -zz -r $(BLOCK)/pulsegen_core_layout.py -rd sizes=$(CORE_SIZES) -rd out=$(CORE_GDS)
 
 extract: layout
 	mkdir -p build/pex
-	tclsh blocks/pulsegen/extracted.tcl $(CORE_GDS) $(CORE_PEX) build/pulsegen/pulsegen_core.spice
+	tclsh $(BLOCK)/pulsegen_core_pex.tcl $(CORE_GDS) $(CORE_PEX) $(CORE_SCH) $(CORE_SIZES)
 
 signoff: extract
 	signoff run signoff/pulsegen.toml

@@ -4,10 +4,11 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-set script [file join $root blocks pulsegen extracted.tcl]
+set script [file join $root blocks pulsegen pulsegen_core_pex.tcl]
 set layout [file join $root build layout pulsegen_core.gds]
 set schematic [file join $root build pulsegen pulsegen_core.spice]
 set netlist [file join $root build pex pulsegen_core.spice]
+set sizes [file join $root blocks pulsegen pulsegen_core.sizes]
 set work [file join $root build tests extracted]
 file mkdir $work
 
@@ -17,7 +18,7 @@ proc run {args} {
 }
 
 proc pair_nx {} {
-    set channel [open [file join $::root blocks pulsegen pulsegen.sizes]]
+    set channel [open $::sizes]
     set text [read $channel]
     close $channel
     regexp -line {^pair_nx (\d+)$} $text -> nx
@@ -32,7 +33,7 @@ proc netlist_lines {} {
 }
 
 test extracted-1.1 {a missing layout stops the extraction} -body {
-    run [file join $::work none.gds] [file join $::work out.spice] $::schematic
+    run [file join $::work none.gds] [file join $::work out.spice] $::schematic $::sizes
 } -match glob -result {1 *none.gds*}
 
 test extracted-1.2 {a wrong argument count stops the extraction} -body {
@@ -40,7 +41,7 @@ test extracted-1.2 {a wrong argument count stops the extraction} -body {
 } -result 1
 
 test extracted-1.3 {a schematic with no devices to name stops the extraction} -body {
-    run $::layout [file join $::work out.spice] [file join $::root tests cases extract no_devices.spice]
+    run $::layout [file join $::work out.spice] [file join $::root tests cases extract no_devices.spice] $::sizes
 } -match glob -result {1 *holds no npn13G2*}
 
 test extracted-2.1 {extracted pair devices keep their schematic names and collectors} -body {

@@ -11,7 +11,7 @@ proc draw {sizes} {
     set out [file join $::work out.gds]
     file delete $out
     set status [catch {exec env KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] \
-        klayout -zz -r [file join $::root blocks pulsegen layout.py] -rd sizes=$sizes -rd out=$out 2>@1} output]
+        klayout -zz -r [file join $::root blocks pulsegen pulsegen_core_layout.py] -rd sizes=$sizes -rd out=$out 2>@1} output]
     return [list $status [file exists $out] $output]
 }
 

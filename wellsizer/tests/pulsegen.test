@@ -12,8 +12,8 @@ set work [file join $root build tests pulsegen]
 file mkdir $work
 
 set limits_file [file join $root signoff pulsegen.limits.toml]
-set sizes_file [file join $root blocks pulsegen pulsegen.sizes]
-set model_file [file join $root blocks pulsegen inductor3.lib]
+set sizes_file [file join $root blocks pulsegen pulsegen_core.sizes]
+set model_file [file join $root blocks pulsegen pulsegen_core_inductor3.lib]
 set netlist_file [file join $root build pulsegen pulsegen_core.spice]
 
 proc ratio {a b} {

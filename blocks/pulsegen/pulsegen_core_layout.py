@@ -16,12 +16,12 @@ with open(sizes) as file:
             key, value = words
             values[key] = float(value)
         except ValueError:
-            raise RuntimeError(f"layout.py: {sizes}:{number}: not a 'key number' line")
+            raise RuntimeError(f"pulsegen_core_layout.py: {sizes}:{number}: not a 'key number' line")
 
 
 def microns(key):
     if key not in values:
-        raise RuntimeError(f"layout.py: {sizes} has no {key}")
+        raise RuntimeError(f"pulsegen_core_layout.py: {sizes} has no {key}")
     return values[key] * 1e6
 
 

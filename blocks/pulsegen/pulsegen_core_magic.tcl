@@ -1,4 +1,4 @@
-# Magic procedures for the oscillator core's own extraction, called by extracted.tcl
+# Magic procedures for the oscillator core's own extraction, called by pulsegen_core_pex.tcl
 
 proc read_layout {gds_file cell} {
     drc off

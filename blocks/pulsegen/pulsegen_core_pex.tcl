@@ -1,4 +1,4 @@
-# Usage: tclsh blocks/pulsegen/extracted.tcl LAYOUT.gds NETLIST.spice SCHEMATIC.spice
+# Usage: tclsh blocks/pulsegen/pulsegen_core_pex.tcl LAYOUT.gds NETLIST.spice SCHEMATIC.spice SIZES
 
 package require Tcl 8.6
 
@@ -7,7 +7,7 @@ set ports {VREG VSS TAIL BIASP BIASN OUTP OUTN}
 set here [file dirname [file normalize [info script]]]
 
 proc fail {message} {
-    puts stderr "extracted.tcl: $message"
+    puts stderr "pulsegen_core_pex.tcl: $message"
     exit 1
 }
 
@@ -57,7 +57,7 @@ proc run_magic {work_dir name call} {
     set log [file join $work_dir $name.log]
     set file [open $driver w]
     puts $file "crashbackups stop"
-    puts $file [list source [file join $here extract.tcl]]
+    puts $file [list source [file join $here pulsegen_core_magic.tcl]]
     puts $file "if {\[catch {$call} problem\]} { puts \"MAGIC FAILED: \$problem\" } else { puts \"MAGIC DONE\" }"
     puts $file "quit -noprompt"
     close $file
@@ -113,13 +113,13 @@ proc parameters_only {parameters allowed what} {
 }
 
 # arguments
-if {$argc != 3} {
-    puts stderr "usage: tclsh blocks/pulsegen/extracted.tcl LAYOUT.gds NETLIST.spice SCHEMATIC.spice"
+if {$argc != 4} {
+    puts stderr "usage: tclsh blocks/pulsegen/pulsegen_core_pex.tcl LAYOUT.gds NETLIST.spice SCHEMATIC.spice SIZES"
     exit 2
 }
-lassign $argv gds_file netlist_file schematic_file
+lassign $argv gds_file netlist_file schematic_file sizes_file
 set started [clock milliseconds]
-set sizes [read_sizes [file join $here pulsegen.sizes]]
+set sizes [read_sizes $sizes_file]
 if {![file exists $gds_file]} {
     fail "no layout $gds_file"
 }
@@ -155,7 +155,7 @@ foreach fact $facts {
 
 # drawn inductor against the sizes
 if {$inductor_text eq ""} {
-    fail "$inductor_cell carries no text with its parameters, so its sizes cannot be compared with pulsegen.sizes"
+    fail "$inductor_cell carries no text with its parameters, so its sizes cannot be compared with pulsegen_core.sizes"
 }
 foreach {word key scale tolerance} {
     width inductor_width 1e6 0.051 space inductor_space 1e6 0.051
@@ -166,7 +166,7 @@ foreach {word key scale tolerance} {
     }
     set wanted [expr {[dict get $sizes $key] * $scale}]
     if {abs($drawn - $wanted) > $tolerance} {
-        fail "the drawn inductor has $word $drawn, pulsegen.sizes gives $wanted"
+        fail "the drawn inductor has $word $drawn, pulsegen_core.sizes gives $wanted"
     }
 }
 
@@ -294,7 +294,7 @@ dict for {window place} $windows {
 # winding runs from its outer pin to the centre tap, so we split its share
 # equally between the two ends, as in the usual pi model.
 set spiral_gds [file join $work_dir spiral.gds]
-if {[catch {exec klayout -zz -r [file join $here spiral_metal.py] -rd gds=$layout -rd cell=$inductor_cell -rd out=$spiral_gds 2>@1} problem]} {
+if {[catch {exec klayout -zz -r [file join $here pulsegen_core_spiral.py] -rd gds=$layout -rd cell=$inductor_cell -rd out=$spiral_gds 2>@1} problem]} {
     fail "cannot keep the metal of $inductor_cell: $problem"
 }
 run_magic $work_dir spiral [list extract_spiral $spiral_gds $inductor_cell $work_dir]
@@ -446,8 +446,8 @@ foreach net [lsort $floating] {
 
 file mkdir [file dirname $netlist_file]
 set file [open $netlist_file w]
-puts $file "* $cell, written by: tclsh $argv0 $gds_file $netlist_file $schematic_file"
-puts $file "* devices and wiring capacitance from Magic, the inductor's sizes from pulsegen.sizes"
+puts $file "* $cell, written by: tclsh $argv0 $gds_file $netlist_file $schematic_file $sizes_file"
+puts $file "* devices and wiring capacitance from Magic, the inductor's sizes from [file tail $sizes_file]"
 puts $file ".subckt $cell $ports"
 puts $file [join $body \n]
 puts $file ".ends $cell"

@@ -15,7 +15,7 @@ PURPOSES = {0, 2, 25}
 source = db.Layout()
 source.read(gds)
 if not source.has_cell(cell):
-    raise RuntimeError(f"spiral_metal.py: {gds} holds no cell {cell}")
+    raise RuntimeError(f"pulsegen_core_spiral.py: {gds} holds no cell {cell}")
 
 target = db.Layout()
 target.dbu = source.dbu
@@ -31,5 +31,5 @@ for index in source.layer_indexes():
             kept += 1
             shapes.next()
 if not kept:
-    raise RuntimeError(f"spiral_metal.py: the cell {cell} holds no metal")
+    raise RuntimeError(f"pulsegen_core_spiral.py: the cell {cell} holds no metal")
 target.write(out)
