@@ -400,7 +400,7 @@ proc ::wellsizer::pulsegen::core_netlist {sizes command folder} {
     variable ports
     set schematic [file join $folder pulsegen_core.sch]
     write_file $schematic [wellsizer::xschem::schematic $command $ports [devices $sizes]]
-    write_file [file join $folder inductor3.lib] [inductor_model $sizes $command]
+    write_file [file join $folder pulsegen_core_inductor3.lib] [inductor_model $sizes $command]
     return [wellsizer::xschem::netlist $schematic $folder]
 }
 
@@ -609,7 +609,7 @@ proc ::wellsizer::pulsegen::size_block {options} {
         dict set sizes device_$key $value
     }
     set netlist [core_netlist $sizes $command [file join $folder core]]
-    set model [file join $folder core inductor3.lib]
+    set model [file join $folder core pulsegen_core_inductor3.lib]
     set critical [critical $sizes $limits [file normalize $netlist] [file normalize $model] $folder]
     foreach corner [dict get $limits corners] {
         set name [dict get $corner name]
@@ -630,9 +630,9 @@ proc ::wellsizer::pulsegen::views_block {options} {
     set out [dict get $options out]
     write_file [file join $out pulsegen_core.sch] [wellsizer::xschem::schematic $command $ports [devices $sizes]]
     write_file [file join $out pulsegen_core.sym] [wellsizer::xschem::symbol $command $ports]
-    write_file [file join $out inductor3.lib] [inductor_model $sizes $command]
+    write_file [file join $out pulsegen_core_inductor3.lib] [inductor_model $sizes $command]
     set netlist [wellsizer::xschem::netlist [file join $out pulsegen_core.sch] [dict get $options build]]
-    foreach name {pulsegen_core.sch pulsegen_core.sym inductor3.lib} {
+    foreach name {pulsegen_core.sch pulsegen_core.sym pulsegen_core_inductor3.lib} {
         puts "wrote [file join $out $name]"
     }
     puts "wrote $netlist"

@@ -4,9 +4,10 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach name {limits spice inductor xschem sizes pulsegen} {
+foreach name {limits spice inductor xschem sizes} {
     source [file join $root wellsizer lib $name.tcl]
 }
+source [file join $root blocks pulsegen pulsegen_core.tcl]
 set cases [file join $root tests cases pulsegen]
 set work [file join $root build tests pulsegen]
 file mkdir $work
