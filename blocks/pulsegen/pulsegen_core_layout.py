@@ -1,5 +1,6 @@
 # Layout of pulsegen_core, the LC oscillator core of the pulse generator
 # KLayout exits 0 on SystemExit, so a failure raises RuntimeError, which exits 1.
+import json
 import math
 import os
 
@@ -29,6 +30,79 @@ def length(number):
     return f"{round(number, 3):g}u"
 
 
+# kit limits
+# The rppd PCell draws a w or l under its minimum at the minimum and keeps
+# the asked value as its parameter, and cmim and npn13G2 draw out-of-range
+# sizes as asked, so we refuse such sizes here before anything is drawn.
+def kit_file():
+    for folder in os.environ.get("KLAYOUT_PATH", "").split(os.pathsep):
+        path = os.path.join(folder, "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+        if folder and os.path.exists(path):
+            return path
+    raise RuntimeError("pulsegen_core_layout.py: no sg13g2_tech.json under KLAYOUT_PATH")
+
+
+def si(text):
+    scales = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+    text = str(text)
+    try:
+        if text[-1:] in scales:
+            return float(text[:-1]) * scales[text[-1]]
+        return float(text)
+    except ValueError:
+        raise RuntimeError(f"pulsegen_core_layout.py: cannot read the kit's value {text!r}")
+
+
+# The inductor's limits are in its PCell declaration, not in the JSON file.
+def inductor_limits():
+    library = pya.Library.library_by_name("SG13_dev")
+    declaration = library and library.layout().pcell_declaration("inductor3")
+    if not declaration:
+        raise RuntimeError("pulsegen_core_layout.py: the kit's SG13_dev library has no inductor3")
+    return {f"inductor3_{parameter.name}": parameter.default for parameter in declaration.get_parameters()
+            if parameter.name in ("Wmin", "Smin", "Dmin", "minNr_t")}
+
+
+with open(kit_file()) as file:
+    kit = json.load(file)["techParams"]
+kit.update(inductor_limits())
+grid = float(kit["grid"])
+slack = grid * 1e-9
+
+RANGES = [
+    (["quench_w", "base_res_w"], "rppd_minW", "rppd_maxW"),
+    (["quench_l", "base_res_l"], "rppd_minL", "rppd_maxL"),
+    ([f"{name}_{side}" for name in ("tank_cap", "cross_cap", "tap_series_cap", "tap_shunt_cap") for side in "wl"],
+     "cmim_minLW", "cmim_maxLW"),
+    (["pair_nx"], "npn13G2_minNX", "npn13G2_maxNX"),
+    (["inductor_width"], "inductor3_Wmin", None),
+    (["inductor_space"], "inductor3_Smin", None),
+    (["inductor_diameter"], "inductor3_Dmin", None),
+    (["inductor_turns"], "inductor3_minNr_t", None),
+]
+WHOLE = ["pair_nx", "inductor_turns"]
+
+problems = []
+for keys, low, high in RANGES:
+    for key in keys:
+        value = values.get(key)
+        if value is None:
+            raise RuntimeError(f"pulsegen_core_layout.py: {sizes} has no {key}")
+        if value < si(kit[low]) - slack:
+            problems.append(f"{key} {value:g} is below the kit's {low} of {kit[low]}")
+        if high and value > si(kit[high]) + slack:
+            problems.append(f"{key} {value:g} is above the kit's {high} of {kit[high]}")
+        if key in WHOLE:
+            if value != round(value):
+                problems.append(f"{key} {value:g} is not a whole number")
+        else:
+            steps = round(value * 1e6, 3) / grid
+            if abs(steps - round(steps)) > 1e-6:
+                problems.append(f"{key} {value:g} is off the kit's grid of {grid:g} um")
+if problems:
+    raise RuntimeError("\n".join(f"pulsegen_core_layout.py: {sizes}: {problem}" for problem in problems))
+
+
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
@@ -36,7 +110,7 @@ top = layout.create_cell("pulsegen_core")
 
 LAYERS = {
     "pSD": (14, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
-    "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "MIM": (36, 0),
+    "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0), "MIM": (36, 0), "PolyRes": (128, 0),
     "Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0), "TopVia2": (133, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -132,14 +206,25 @@ def shift(instance, dx, dy):
     instance.transform(pya.DCplxTrans(1.0, 0, False, snap(dx), snap(dy)))
 
 
+# The drawn body is compared with the sizes as well, in case the kit's PCell
+# coerces a size that its limits allow.
+def drawn_as_asked(instance, name, prefix):
+    body = instance.cell.dbbox_per_layer(layer(name))
+    for key, drawn in ((prefix + "_w", body.width()), (prefix + "_l", body.height())):
+        if abs(drawn - microns(key)) > grid / 2:
+            raise RuntimeError(f"pulsegen_core_layout.py: the kit drew {key} as {drawn:g} um, {sizes} gives {microns(key):g} um")
+    return instance
+
+
 def capacitor(prefix, right, upper):
     width, height = microns(prefix + "_w"), microns(prefix + "_l")
-    return place("cmim", {"w": length(width), "l": length(height)}, right - width, upper - height)
+    instance = place("cmim", {"w": length(width), "l": length(height)}, right - width, upper - height)
+    return drawn_as_asked(instance, "MIM", prefix)
 
 
 def resistor(prefix, rotation=0):
     parameters = {"w": length(microns(prefix + "_w")), "l": length(microns(prefix + "_l")), "b": "0"}
-    return place("rppd", parameters, rotation=rotation)
+    return drawn_as_asked(place("rppd", parameters, rotation=rotation), "PolyRes", prefix)
 
 
 def tap(x1, y1, x2, y2):
@@ -178,7 +263,7 @@ def crossed_pair(left, top_metal):
 # inductor, leads at the bottom edge
 inductor = place("inductor3", {
     "w": length(microns("inductor_width")), "s": length(microns("inductor_space")),
-    "d": length(microns("inductor_diameter")), "nr_r": int(round(values["inductor_turns"]))})
+    "d": length(microns("inductor_diameter")), "nr_r": int(values["inductor_turns"])})
 lead_a, lead_b = sorted(boxes(inductor, "TopMetal1", 2), key=lambda box: box.left)
 centre_tap = boxes(inductor, "TopMetal2", 2)[0]
 
@@ -226,7 +311,7 @@ rail_top = r1_box.bottom - 1.0
 rail_bottom = rail_top - 1.0
 
 # differential pair, collectors up
-q1 = place("npn13G2", {"Nx": int(round(values["pair_nx"]))})
+q1 = place("npn13G2", {"Nx": int(values["pair_nx"])})
 q1_well = extent(q1, "pSD")
 shift(q1, -2.5 - q1_well.right, rail_bottom - 0.4 - q1_well.top)
 q2 = twin(q1)
