@@ -4,10 +4,24 @@ package require Tcl 8.6
 
 set cell pulsegen_core
 set ports {VREG VSS TAIL BIASP BIASN OUTP OUTN}
+
+# schematic devices and their sizes keys
+set device_sizes {
+    XQ1 {Nx pair_nx} XQ2 {Nx pair_nx}
+    XC1 {w tank_cap_w l tank_cap_l} XC2 {w tank_cap_w l tank_cap_l}
+    XC3 {w cross_cap_w l cross_cap_l} XC4 {w cross_cap_w l cross_cap_l}
+    XC5 {w tap_series_cap_w l tap_series_cap_l} XC6 {w tap_series_cap_w l tap_series_cap_l}
+    XC7 {w tap_shunt_cap_w l tap_shunt_cap_l} XC8 {w tap_shunt_cap_w l tap_shunt_cap_l}
+    XR1 {w quench_w l quench_l}
+    XR2 {w base_res_w l base_res_l} XR3 {w base_res_w l base_res_l}
+}
+
 set here [file dirname [file normalize [info script]]]
 
-proc fail {message} {
-    puts stderr "pulsegen_core_pex.tcl: $message"
+proc fail {args} {
+    foreach message $args {
+        puts stderr "pulsegen_core_pex.tcl: $message"
+    }
     exit 1
 }
 
@@ -20,7 +34,7 @@ proc read_text {path} {
     return $text
 }
 
-proc farads {text} {
+proc si_value {text} {
     set scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
     if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([afpnum]?)$} $text -> value unit]} {
         fail "cannot read the value $text"
@@ -35,15 +49,36 @@ proc femto {value} {
 # sizes, through wellsizer's own reader
 source [file join [file dirname [file dirname $here]] wellsizer lib sizes.tcl]
 proc read_sizes {path} {
+    global device_sizes
     if {[catch {wellsizer::sizes::read $path} sizes]} {
         fail $sizes
     }
-    foreach key {inductor_width inductor_space inductor_diameter inductor_turns} {
+    set keys {inductor_width inductor_space inductor_diameter inductor_turns}
+    foreach pairs [dict values $device_sizes] {
+        lappend keys {*}[dict values $pairs]
+    }
+    foreach key [lsort -unique $keys] {
         if {![dict exists $sizes $key]} {
             fail "$path has no $key"
         }
     }
     return $sizes
+}
+
+# The kit's drawing grid, in um
+proc kit_grid {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
+    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout python sg13g2_pycell_lib sg13g2_tech.json]
+    if {[catch {package require json}]} {
+        fail "tcllib's json package is needed to read $path"
+    }
+    if {[catch {dict get [json::json2dict [read_text $path]] techParams grid} grid] || ![string is double -strict $grid]} {
+        fail "$path gives no grid"
+    }
+    return $grid
 }
 
 # Magic
@@ -96,7 +131,7 @@ proc read_netlist {path} {
                 if {[llength $plain] != 3 || [dict size $parameters]} {
                     fail "$path: cannot read '$line'"
                 }
-                lappend lines [list capacitor [lindex $words 0] [lrange $plain 0 1] "" [farads [lindex $plain 2]]]
+                lappend lines [list capacitor [lindex $words 0] [lrange $plain 0 1] "" [si_value [lindex $plain 2]]]
             }
             default { fail "$path: cannot map '$line'" }
         }
@@ -120,6 +155,7 @@ if {$argc != 4} {
 lassign $argv gds_file netlist_file schematic_file sizes_file
 set started [clock milliseconds]
 set sizes [read_sizes $sizes_file]
+set grid [kit_grid]
 if {![file exists $gds_file]} {
     fail "no layout $gds_file"
 }
@@ -357,8 +393,11 @@ foreach wire $wires {
     }
 }
 
-# schematic names: a device takes the name of the one schematic device of its model whose
-# named nets agree, so benches can probe it; the rest are numbered
+# schematic names
+# Each extracted device takes the name of the one schematic device of its
+# model whose named nets agree, so that benches can probe it. A net that
+# Magic leaves unnamed agrees with any net there, so we hold each of them
+# to one schematic net across all devices.
 proc schematic_devices {path} {
     set found {}
     foreach line [split [read_text $path] \n] {
@@ -369,7 +408,8 @@ proc schematic_devices {path} {
     return $found
 }
 
-proc agrees {mine theirs model named} {
+# the schematic's nets in the order that agrees with ours, or none
+proc agreement {mine theirs model named} {
     set orders [list $theirs]
     if {$model eq "rppd"} {
         lappend orders [list [lindex $theirs 1] [lindex $theirs 0]]
@@ -382,15 +422,26 @@ proc agrees {mine theirs model named} {
             }
         }
         if {$same} {
-            return 1
+            return $order
         }
     }
-    return 0
+    return {}
 }
 
 set schematic [schematic_devices $schematic_file]
 if {![llength $schematic]} {
     fail "$schematic_file holds no npn13G2, cap_cmim or rppd"
+}
+set schematic_names [lmap candidate $schematic {lindex $candidate 0}]
+foreach name $schematic_names {
+    if {![dict exists $device_sizes $name]} {
+        fail "$schematic_file has $name, which has no sizes keys in this script"
+    }
+}
+foreach name [dict keys $device_sizes] {
+    if {$name ni $schematic_names} {
+        fail "$schematic_file has no $name"
+    }
 }
 set named [dict create]
 foreach device $devices {
@@ -400,27 +451,82 @@ foreach device $devices {
         }
     }
 }
-set taken {}
+
+set taken [dict create]
+set problems {}
 set body {}
 set counts [dict create]
+set seen [dict create]
 foreach device [lsort -index 1 $devices] {
     lassign $device prefix nets model parameters
-    set matches {}
+    dict incr counts $prefix
+    set matches [dict create]
     foreach candidate $schematic {
         lassign $candidate name theirs kind
-        if {[string equal -nocase $kind $model] && $name ni $taken && [agrees $nets $theirs $model $named]} {
-            lappend matches $name
+        if {[string equal -nocase $kind $model] && ![dict exists $taken $name]} {
+            set order [agreement $nets $theirs $model $named]
+            if {[llength $order]} {
+                dict set matches $name $order
+            }
         }
     }
-    dict incr counts $prefix
-    if {[llength $matches] == 1} {
-        set name [lindex $matches 0]
-        lappend taken $name
-    } else {
-        set name ${prefix}x[dict get $counts $prefix]
+    if {[dict size $matches] != 1} {
+        set which [expr {[dict size $matches] ? [join [dict keys $matches] " and "] : "no device"}]
+        lappend problems "the extracted $model on [join $nets] matches $which of $schematic_file"
+        continue
+    }
+    lassign $matches name order
+    dict set taken $name $nets
+
+    # unnamed nets, one schematic net each
+    foreach mine $nets theirs $order {
+        if {$theirs eq "" || [dict exists $named $mine]} {
+            continue
+        }
+        foreach {key other what} [list schematic:$theirs $mine "the schematic's $theirs" layout:$mine $theirs "the layout's $mine"] {
+            if {![dict exists $seen $key]} {
+                dict set seen $key [list $other $name]
+            } elseif {[lindex [dict get $seen $key] 0] ne $other} {
+                lassign [dict get $seen $key] first at
+                lappend problems "$what is $first at $at but $other at $name"
+            }
+        }
+    }
+
+    # sizes
+    set drawn [dict create]
+    foreach parameter $parameters {
+        lassign [split $parameter =] key value
+        dict set drawn $key $value
+    }
+    dict for {parameter key} [dict get $device_sizes $name] {
+        set wanted [dict get $sizes $key]
+        if {![dict exists $drawn $parameter]} {
+            lappend problems "$name has no $parameter in Magic's netlist"
+            continue
+        }
+        set value [dict get $drawn $parameter]
+        if {$parameter eq "Nx"} {
+            set off [expr {$value != $wanted}]
+        } else {
+            set off [expr {abs([si_value $value] - $wanted) > $grid * 1e-6 / 2}]
+        }
+        if {$off} {
+            lappend problems "$name has $parameter=$value in the layout, $sizes_file gives $key $wanted"
+        }
     }
     lappend body "$name [join $nets] $model [join $parameters]"
 }
+foreach candidate $schematic {
+    lassign $candidate name theirs kind
+    if {![dict exists $taken $name]} {
+        lappend problems "$name of $schematic_file ($kind on [join $theirs]) has no extracted device"
+    }
+}
+if {[llength $problems]} {
+    fail {*}$problems
+}
+
 set body [lsort -dictionary $body]
 lappend body [join $inductor_line]
 lappend body "* spiral to substrate, Magic's area and fringe capacitance, half of each half winding at each end"
