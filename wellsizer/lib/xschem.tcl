@@ -1,4 +1,4 @@
-# xschem schematics and symbols from device lists, netlisted with the kit's xschemrc
+# xschem schematics and symbols of wellsizer's cells, netlisted with the kit's xschemrc
 
 package require Tcl 8.6
 package provide wellsizer::xschem 0.1
@@ -21,6 +21,50 @@ proc ::wellsizer::xschem::fail {message} {
 # xschem wants its own header first, so the generator is named inside it
 proc ::wellsizer::xschem::header {command} {
     return "v {xschem version=3.4.5 file_version=1.2 generated_by=\"$command; do not edit\"}"
+}
+
+# A drawn template with its sizes filled in. xschem saves braces inside a
+# property escaped, so a placeholder is written @\{key\} in the file and
+# shows as @{key} in xschem. Both spellings are taken. xschem netlists a
+# placeholder left unfilled as an empty value without a warning, so every
+# one must resolve here.
+proc ::wellsizer::xschem::fill {template sizes command where} {
+    if {![file readable $template]} {
+        fail "cannot read the template $template"
+    }
+    set channel [open $template]
+    set text [read $channel]
+    close $channel
+    if {![regexp {^v \{[^{}]*\}} $text version]} {
+        fail "$template does not begin with an xschem version line"
+    }
+
+    set pattern {^@(?:\\\{([a-z][a-z0-9_]*)\\\}|\{([a-z][a-z0-9_]*)\})}
+    set filled [header $command]
+    set start [string length $version]
+    foreach found [regexp -all -inline -indices {@\\?\{} $text] {
+        set first [lindex $found 0]
+        set rest [string range $text $first end]
+        if {![regexp $pattern $rest placeholder escaped plain]} {
+            regexp {^[^\s"]{1,40}} $rest placeholder
+            fail "$template:[line $text $first]: malformed placeholder $placeholder"
+        }
+        set key $escaped$plain
+        if {![dict exists $sizes $key]} {
+            fail "$template:[line $text $first]: $key is not in $where"
+        }
+        set value [dict get $sizes $key]
+        if {![string is double -strict $value]} {
+            fail "$template:[line $text $first]: $key is \"$value\" in $where, not a number"
+        }
+        append filled [string range $text $start [expr {$first - 1}]] [format %.10g $value]
+        set start [expr {$first + [string length $placeholder]}]
+    }
+    return $filled[string range $text $start end]
+}
+
+proc ::wellsizer::xschem::line {text index} {
+    return [expr {[regexp -all \n [string range $text 0 $index]] + 1}]
 }
 
 # devices: {name symbol nets properties} where nets follow the symbol's pin order
