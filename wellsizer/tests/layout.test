@@ -1,4 +1,4 @@
-# The layout script refuses a sizes file it cannot read whole
+# The layout script refuses a sizes file it cannot read whole, or sizes the kit cannot draw
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -15,6 +15,40 @@ proc draw {sizes} {
     return [list $status [file exists $out] $output]
 }
 
+# the committed sizes with some values changed
+proc sizes_variant {name args} {
+    set channel [open [file join $::root blocks pulsegen pulsegen_core.sizes]]
+    set text [read $channel]
+    close $channel
+    foreach {key value} $args {
+        if {![regsub -line "^$key .*\$" $text "$key $value" text]} {
+            error "pulsegen_core.sizes has no $key"
+        }
+    }
+    regsub {^#[^\n]*} $text "# pulsegen_core.sizes with $args, written by layout.test" text
+    set path [file join $::work $name.sizes]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# a limit from the kit's sg13g2_tech.json, in metres, or the grid in um
+proc kit {name} {
+    package require json
+    set channel [open [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout python sg13g2_pycell_lib sg13g2_tech.json]]
+    set value [dict get [json::json2dict [read $channel]] techParams $name]
+    close $channel
+    if {![regexp {^([0-9.]+)([mu]?)$} $value -> number unit]} {
+        error "cannot read the kit's $name $value"
+    }
+    return [expr {$number * [dict get {"" 1 m 1e-3 u 1e-6} $unit]}]
+}
+
+proc grid_step {} {
+    return [expr {[kit grid] * 1e-6}]
+}
+
 test layout-1.1 {a garbled sizes line stops the layout and writes no GDS} -body {
     draw [file join $::root tests cases layout garbled.sizes]
 } -match glob -result {1 0 *garbled.sizes:3: not a 'key number' line*}
@@ -22,5 +56,51 @@ test layout-1.1 {a garbled sizes line stops the layout and writes no GDS} -body 
 test layout-1.2 {a missing size stops the layout and writes no GDS} -body {
     draw [file join $::root tests cases layout short.sizes]
 } -match glob -result {1 0 *has no *}
+
+# sizes the kit cannot draw
+
+test layout-2.1 {a quench resistor 0.1 um long is refused and no GDS is written} -body {
+    draw [sizes_variant quench_l_short quench_l 1e-07]
+} -match glob -result {1 0 *quench_l 1e-07 is below the kit's rppd_minL*}
+
+test layout-2.2 {a quench resistor 0.1 um wide is refused and no GDS is written} -body {
+    draw [sizes_variant quench_w_narrow quench_w 1e-07]
+} -match glob -result {1 0 *quench_w 1e-07 is below the kit's rppd_minW*}
+
+test layout-2.3 {a quench resistor one grid step under the kit's minimum length is refused} -body {
+    draw [sizes_variant quench_l_under quench_l [format %.10g [expr {[kit rppd_minL] - [grid_step]}]]]
+} -match glob -result {1 0 *quench_l * is below the kit's rppd_minL*}
+
+test layout-2.4 {a quench resistor at the kit's minimum length is drawn} -body {
+    lrange [draw [sizes_variant quench_l_minimum quench_l [format %.10g [kit rppd_minL]]]] 0 1
+} -result {0 1}
+
+test layout-2.5 {a pair Nx that is not a whole number is refused} -body {
+    draw [sizes_variant pair_nx_fraction pair_nx 7.5]
+} -match glob -result {1 0 *pair_nx 7.5 is not a whole number*}
+
+# One run names every size past a limit, so these share it.
+test layout-2.6 {sizes just past the kit's other limits are each refused} -body {
+    set step [grid_step]
+    lassign [draw [sizes_variant past_limits \
+        base_res_l [format %.10g [expr {[kit rppd_maxL] + $step}]] \
+        quench_l [format %.10g [expr {1e-6 + $step / 2}]] \
+        cross_cap_l [format %.10g [expr {[kit cmim_minLW] - $step}]] \
+        tank_cap_w [format %.10g [expr {[kit cmim_maxLW] + $step}]] \
+        pair_nx [expr {int([kit npn13G2_maxNX]) + 1}] \
+        inductor_turns 2.5]] status written output
+    set found [list $status $written]
+    foreach pattern {
+        {base_res_l * is above the kit's rppd_maxL}
+        {quench_l * is off the kit's grid}
+        {cross_cap_l * is below the kit's cmim_minLW}
+        {tank_cap_w * is above the kit's cmim_maxLW}
+        {pair_nx * is above the kit's npn13G2_maxNX}
+        {inductor_turns 2.5 is not a whole number}
+    } {
+        lappend found [string match *$pattern* $output]
+    }
+    set found
+} -result {1 0 1 1 1 1 1 1}
 
 cleanupTests
