@@ -17,12 +17,31 @@ proc run {args} {
     return [list $status $output]
 }
 
-proc pair_nx {} {
+proc size {key} {
     set channel [open $::sizes]
     set text [read $channel]
     close $channel
-    regexp -line {^pair_nx (\d+)$} $text -> nx
-    return $nx
+    if {![regexp -line "^$key (\\S+)\$" $text -> value]} {
+        error "pulsegen_core.sizes has no $key"
+    }
+    return $value
+}
+
+# a copy of a committed or built file with one line changed
+proc variant {source name pattern replacement} {
+    set channel [open $source]
+    set text [read $channel]
+    close $channel
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "[file tail $source] has no line matching $pattern"
+    }
+    set comment [expr {[file extension $source] eq ".sizes" ? "#" : "*"}]
+    regsub {^[^\n]*\n} $text "$comment [file tail $source], variant $name, written by extracted.test\n" text
+    set path [file join $::work $name[file extension $source]]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
 }
 
 proc netlist_lines {} {
@@ -52,7 +71,7 @@ test extracted-2.1 {extracted pair devices keep their schematic names and collec
         }
     }
     set found
-} -result [list XQ1 CP TAIL VSS [pair_nx] XQ2 CN TAIL VSS [pair_nx]]
+} -result [list XQ1 CP TAIL VSS [size pair_nx] XQ2 CN TAIL VSS [size pair_nx]]
 
 test extracted-2.2 {the inductor is the kit device on CP VREG CN and no L element is left} -body {
     set lines [netlist_lines]
@@ -77,5 +96,33 @@ test extracted-3.1 {spiral capacitance to substrate against the kit's coefficien
     set ratio [expr {$extracted / $hand}]
     list [expr {$ratio > 0.75 && $ratio <= 1.0}] [format "%.1f fF extracted against %.1f fF" [expr {$extracted * 1e15}] [expr {$hand * 1e15}]]
 } -match glob -result {1 *}
+
+# every device against the sizes and the schematic
+
+test extracted-4.1 {every extracted device carries its schematic name} -body {
+    lsort -dictionary [lmap line [lsearch -all -inline -regexp [netlist_lines] {^X[QCR]}] {lindex $line 0}]
+} -result {XC1 XC2 XC3 XC4 XC5 XC6 XC7 XC8 XQ1 XQ2 XR1 XR2 XR3}
+
+test extracted-4.2 {a sizes file without quench_w is refused with its name} -body {
+    run $::layout [file join $::work out.spice] $::schematic [variant $::sizes no_quench_w {^quench_w .*\n} {}]
+} -match glob -result {1 *no_quench_w.sizes has no quench_w*}
+
+test extracted-4.3 {a layout drawn with quench_l 10 % longer than the sizes file is refused} -body {
+    set shorter [format %.10g [expr {[size quench_l] / 1.1}]]
+    run $::layout [file join $::work out.spice] $::schematic [variant $::sizes quench_l_shorter {^quench_l .*$} "quench_l $shorter"]
+} -match glob -result {1 *XR1 has l=* in the layout, *quench_l_shorter.sizes gives quench_l *}
+
+test extracted-4.4 {a layout drawn with one emitter more than the sizes file is refused} -body {
+    set fewer [expr {[size pair_nx] - 1}]
+    run $::layout [file join $::work out.spice] $::schematic [variant $::sizes pair_nx_fewer {^pair_nx .*$} "pair_nx $fewer"]
+} -match glob -result {1 *XQ* has Nx=* in the layout, *pair_nx_fewer.sizes gives pair_nx *}
+
+test extracted-4.5 {a schematic with R1 on an inner net instead of CN is refused} -body {
+    run $::layout [file join $::work out.spice] [variant $::schematic r1_on_bn {^XR1 CP CN } {XR1 CP BN }] $::sizes
+} -match glob -result {1 *the extracted rppd on CP CN VSS matches no device of *XR1 of *r1_on_bn.spice (rppd on CP BN VSS) has no extracted device*}
+
+test extracted-4.6 {a schematic with R2 on the other base net is refused} -body {
+    run $::layout [file join $::work out.spice] [variant $::schematic r2_on_bn {^XR2 BP } {XR2 BN }] $::sizes
+} -match glob -result {1 *the schematic's BN is * at XQ2 but * at XR2*}
 
 cleanupTests
