@@ -14,6 +14,14 @@ proc ::wellsizer::spice::fail {message} {
     return -code error -errorcode {WELLSIZER SPICE} "ngspice: $message"
 }
 
+# ngspice on PATH and the kit's models under PDK_ROOT, before any run
+proc ::wellsizer::spice::ready {} {
+    if {[auto_execok ngspice] eq ""} {
+        fail "ngspice is not on PATH"
+    }
+    return [models]
+}
+
 proc ::wellsizer::spice::models {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         fail "PDK_ROOT is not set"
@@ -44,8 +52,9 @@ proc ::wellsizer::spice::corner_lines {corner} {
 
 # Start one deck in its own folder; the kit's .spiceinit loads the OSDI models
 proc ::wellsizer::spice::start {folder text} {
+    set models [ready]
     file mkdir $folder
-    file copy -force [file join [models] .spiceinit] [file join $folder .spiceinit]
+    file copy -force [file join $models .spiceinit] [file join $folder .spiceinit]
     set deck [file join $folder deck.sp]
     set out [open $deck w]
     puts $out $text

@@ -3,16 +3,7 @@
 package require Tcl 8.6
 package provide wellsizer::xschem 0.1
 
-namespace eval ::wellsizer::xschem {
-    # Pin positions of the kit symbols used, as drawn in sg13g2_pr
-    variable pins {
-        npn13G2 {C {20 -30} B {-20 0} E {20 30} S {20 0}}
-        cap_cmim {c0 {0 -30} c1 {0 30}}
-        rppd {P {0 -30} M {0 30}}
-        inductor3 {LA {0 -30} LC {-40 0} LB {0 30} B {30 30}}
-    }
-    variable spacing 160
-}
+namespace eval ::wellsizer::xschem {}
 
 proc ::wellsizer::xschem::fail {message} {
     return -code error -errorcode {WELLSIZER XSCHEM} "xschem: $message"
@@ -67,42 +58,6 @@ proc ::wellsizer::xschem::line {text index} {
     return [expr {[regexp -all \n [string range $text 0 $index]] + 1}]
 }
 
-# devices: {name symbol nets properties} where nets follow the symbol's pin order
-proc ::wellsizer::xschem::schematic {command ports devices} {
-    variable pins
-    variable spacing
-    set lines [list [header $command]]
-    lappend lines "G {}" "K {}" "V {}" "S {}" "E {}"
-
-    # ports
-    set y -200
-    foreach {port direction} $ports {
-        set symbol [dict get {in ipin.sym out opin.sym inout iopin.sym} $direction]
-        lappend lines "C {$symbol} -200 $y 0 0 {name=p_$port lab=$port}"
-        incr y 20
-    }
-
-    # devices with a net label on every pin
-    set x 0
-    set count 0
-    foreach device $devices {
-        lassign $device name symbol nets properties
-        if {![dict exists $pins $symbol]} {
-            fail "no pin map for the kit symbol $symbol"
-        }
-        set map [dict get $pins $symbol]
-        if {[llength $nets] != [dict size $map]} {
-            fail "$name: $symbol has [dict size $map] pins, got [llength $nets] nets"
-        }
-        lappend lines "C {sg13g2_pr/$symbol.sym} $x 0 0 0 {name=$name $properties}"
-        foreach net $nets {pin place} $map {
-            lassign $place dx dy
-            lappend lines "C {lab_pin.sym} [expr {$x + $dx}] $dy 0 0 {name=l[incr count] lab=$net}"
-        }
-        incr x $spacing
-    }
-    return [join $lines \n]\n
-}
 
 # A box symbol: ports on the left, outputs on the right
 proc ::wellsizer::xschem::symbol {command ports} {
@@ -141,7 +96,18 @@ proc ::wellsizer::xschem::symbol {command ports} {
     return [join $lines \n]\n
 }
 
+# xschem on PATH and the kit's xschemrc, before anything is written
+proc ::wellsizer::xschem::ready {} {
+    if {[auto_execok xschem] eq ""} {
+        fail "xschem is not on PATH"
+    }
+    return [rcfile]
+}
+
 proc ::wellsizer::xschem::rcfile {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set, so the kit's xschemrc cannot be found"
+    }
     set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
     if {![file exists $rc]} {
         fail "the kit's xschemrc is missing under PDK_ROOT"
@@ -151,9 +117,7 @@ proc ::wellsizer::xschem::rcfile {} {
 
 # Netlist a schematic as a subcircuit: returns the SPICE file's path
 proc ::wellsizer::xschem::netlist {schematic folder} {
-    if {[auto_execok xschem] eq ""} {
-        fail "xschem is not on PATH"
-    }
+    set rc [ready]
     # xschem exits without a netlist when HOME has no .xschem folder
     if {[info exists ::env(HOME)]} {
         file mkdir [file join $::env(HOME) .xschem]
@@ -165,7 +129,7 @@ proc ::wellsizer::xschem::netlist {schematic folder} {
     set here [pwd]
     cd $folder
     try {
-        exec env PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile [rcfile] \
+        exec env PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $rc \
             --tcl {set top_is_subckt 1; set undo_type memory} -o [pwd] -N $name [file normalize [file join $here $schematic]] 2>@1
     } on error message {
         fail "netlisting $schematic failed: $message"

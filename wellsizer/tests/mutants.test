@@ -1,0 +1,49 @@
+# Deliberate bugs in a copy of the tool, each of which the budget tests must catch
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set work [file join $root build tests mutants]
+
+# Apply one patch of tests/mutants to a fresh copy and run budgets.test there:
+# {applied exit-status summary-line}
+proc mutant {name} {
+    set copy [file join $::work $name]
+    file delete -force $copy
+    file mkdir $copy
+    foreach folder {wellsizer blocks tests signoff} {
+        file copy [file join $::root $folder] $copy
+    }
+    set patch [file join $::root tests mutants $name.patch]
+    if {$name ne "unpatched" && [catch {exec patch -d $copy -p1 --forward --batch -i $patch 2>@1} output]} {
+        return [list 0 - $output]
+    }
+    set status [catch {exec [info nameofexecutable] [file join $copy wellsizer tests all.tcl] -file budgets.test 2>@1} output]
+    if {![regexp -line {^\d+ passed, \d+ failed.*$} $output summary]} {
+        set summary "no summary line"
+    }
+    return [list 1 $status $summary]
+}
+
+test mutants-1.0 {the unpatched copy passes, so a failure below is the patch's} -body {
+    mutant unpatched
+} -match glob -result {1 0 {* passed, 0 failed*}}
+
+test mutants-1.1 {settling divided by the base resistance is caught} -body {
+    mutant settle_divided
+} -match glob -result {1 1 {* passed, [1-9]* failed*}}
+
+test mutants-1.2 {the least instead of the largest other tank loss is caught} -body {
+    mutant loss_least
+} -match glob -result {1 1 {* passed, [1-9]* failed*}}
+
+test mutants-1.3 {the fT sweep read one point off is caught} -body {
+    mutant ft_one_off
+} -match glob -result {1 1 {* passed, [1-9]* failed*}}
+
+test mutants-2.1 {every patch in tests/mutants has a test here} -body {
+    lsort [lmap path [glob -directory [file join $root tests mutants] *.patch] {file rootname [file tail $path]}]
+} -result {ft_one_off loss_least settle_divided}
+
+cleanupTests
