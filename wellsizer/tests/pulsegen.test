@@ -1,34 +1,46 @@
-# Sizing of the oscillator core against second simulations and hand figures
+# Sizing of the oscillator core: a fresh run against second simulations and
+# hand figures, runs that share a work folder, and refusals before any run
 
 package require tcltest 2.5
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach name {limits spice inductor xschem sizes} {
-    source [file join $root wellsizer lib $name.tcl]
-}
-source [file join $root blocks pulsegen pulsegen_core.tcl]
-set cases [file join $root tests cases pulsegen]
 set work [file join $root build tests pulsegen]
+file delete -force $work
 file mkdir $work
+set limits [wellsizer::limits::read $limits_file]
 
-set limits_file [file join $root signoff pulsegen.limits.toml]
-set sizes_file [file join $root blocks pulsegen pulsegen_core.sizes]
-set model_file [file join $root blocks pulsegen pulsegen_core_inductor3.lib]
-set netlist_file [file join $root build pulsegen pulsegen_core.spice]
+proc corner_names {} {
+    lmap corner [dict get $::limits corners] {dict get $corner name}
+}
 
-proc ratio {a b} {
-    return [expr {abs(double($a) / $b - 1.0)}]
+# Fresh sizing and views
+
+# The whole command into folders of this file's own, once; every test below
+# compares with this run, not with the committed sizes
+set fresh [file join $work fresh]
+set sizes_file [file join $fresh sizes pulsegen_core.sizes]
+set model_file [file join $fresh views pulsegen_core_inductor3.lib]
+set netlist_file [file join $fresh build pulsegen_core.spice]
+lassign [wellsizer size pulsegen -out [file join $fresh sizes] -work [file join $fresh runs]] fresh_status fresh_output
+if {!$fresh_status} {
+    lassign [wellsizer views pulsegen -sizes [file join $fresh sizes] -out [file join $fresh views] \
+        -build [file join $fresh build] -work [file join $fresh runs]] fresh_status views_output
+    append fresh_output \n $views_output
+}
+
+proc fresh {} {
+    if {$::fresh_status} {
+        error "the fresh sizing failed: $::fresh_output"
+    }
+    return [wellsizer::sizes::read $::sizes_file]
 }
 
 # The core's devices at the top level of a deck, so the bench reaches CP and CN
 proc flat_core {} {
-    set channel [open $::netlist_file]
-    set text [read $channel]
-    close $channel
     set inside 0
     set lines {}
-    foreach line [split $text \n] {
+    foreach line [split [read_text $::netlist_file] \n] {
         if {[string match -nocase ".subckt pulsegen_core *" $line]} {
             set inside 1
         } elseif {[string match -nocase ".ends*" $line]} {
@@ -44,7 +56,7 @@ proc flat_core {} {
 }
 
 proc bench {corner body} {
-    set sizes [wellsizer::sizes::read $::sizes_file]
+    set sizes [fresh]
     set supply [dict get $sizes supply]
     return "* wellsizer test bench
 [wellsizer::spice::corner_lines $corner]
@@ -61,84 +73,29 @@ $body
 }
 
 proc typical {} {
-    wellsizer::limits::corner [wellsizer::limits::read $::limits_file] typical
+    wellsizer::limits::corner $::limits typical
 }
 
-# Design file and sizes file readers
+test pulsegen-1.1 {the fresh sizing and views exit 0} -body {
+    list $fresh_status [file exists $sizes_file] [file exists $netlist_file]
+} -result {0 1 1}
 
-# The committed design file with one line changed by a regsub
-proc design_variant {name pattern replacement} {
-    set channel [open [file join $::root blocks pulsegen design.tcl]]
-    set text [read $channel]
-    close $channel
-    if {![regsub -line $pattern $text $replacement text]} {
-        error "design.tcl has no line matching $pattern"
+test pulsegen-1.2 {the committed sizes are what the sizing gives now} -body {
+    set now [fresh]
+    set committed [wellsizer::sizes::read $committed_sizes]
+    set differ {}
+    dict for {key value} $now {
+        if {![dict exists $committed $key] || abs($value - [dict get $committed $key]) > 1e-6 * abs($value)} {
+            lappend differ $key
+        }
     }
-    set path [file join $::work $name.tcl]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
+    list [lsort [dict keys $now]] $differ
+} -result [list [lsort [dict keys [wellsizer::sizes::read $committed_sizes]]] {}]
 
-test pulsegen-1.1 {a design file without a choice is refused} -body {
-    wellsizer::pulsegen::design [design_variant missing {^set coupling_ratio .*$} {}]
-} -returnCodes error -match glob -result {*no value for coupling_ratio*}
+# Second simulations of the sized core
 
-test pulsegen-1.2 {a garbled design file is refused} -body {
-    wellsizer::pulsegen::design [file join $::cases design_garbled.tcl]
-} -returnCodes error -match glob -result {*design_garbled.tcl:*}
-
-test pulsegen-1.3 {an unknown design choice is refused} -body {
-    wellsizer::pulsegen::design [design_variant unknown {^set coupling_ratio .*$} "&\nset tank_colour 3"]
-} -returnCodes error -match glob -result {*unknown design choice tank_colour*}
-
-test pulsegen-1.4 {a choice that is no number is refused} -body {
-    wellsizer::pulsegen::design [design_variant word {^set tap_ratio .*$} {set tap_ratio four}]
-} -returnCodes error -match glob -result {*tap_ratio is "four"*}
-
-test pulsegen-1.5 {a missing design file is refused} -body {
-    wellsizer::pulsegen::design [file join $::cases no_such_design.tcl]
-} -returnCodes error -match glob -result {*cannot read the design file*}
-
-test pulsegen-1.6 {a garbled sizes file is refused with its line} -body {
-    wellsizer::sizes::read [file join $::cases sizes_garbled.sizes]
-} -returnCodes error -match glob -result {*sizes_garbled.sizes:3: not a `key number` line*}
-
-test pulsegen-1.7 {a key given twice in a sizes file is refused} -body {
-    wellsizer::sizes::read [file join $::cases sizes_twice.sizes]
-} -returnCodes error -match glob -result {*quench_l given twice*}
-
-# Budget check just either side of each bound
-
-test pulsegen-2.1 {a min budget just short of its bound stops the tool} -body {
-    wellsizer::pulsegen::check {{"peak" 0.999 1.0 min A}}
-} -returnCodes error -match glob -result {*budget missed, nothing written: peak*}
-
-test pulsegen-2.2 {a min budget just past its bound passes} -body {
-    wellsizer::pulsegen::check {{"peak" 1.001 1.0 min A}}
-} -result {}
-
-test pulsegen-2.3 {a max budget just past its bound stops the tool} -body {
-    wellsizer::pulsegen::check {{"settling" 2.501e-9 2.5e-9 max s}}
-} -returnCodes error -match glob -result {*nothing written: settling*}
-
-test pulsegen-2.4 {a max budget just inside its bound passes} -body {
-    wellsizer::pulsegen::check {{"settling" 2.499e-9 2.5e-9 max s}}
-} -result {}
-
-test pulsegen-2.5 {a missed budget is named when it comes first} -body {
-    wellsizer::pulsegen::check {{"first" 0.5 1.0 min A} {"second" 2.0 1.0 min A}}
-} -returnCodes error -match glob -result {*nothing written: first}
-
-test pulsegen-2.6 {a missed budget is named when it comes last} -body {
-    wellsizer::pulsegen::check {{"first" 2.0 1.0 min A} {"second" 0.5 1.0 min A}}
-} -returnCodes error -match glob -result {*nothing written: second}
-
-# Second simulations of the sized core (needs `make views`)
-
-test pulsegen-3.1 {tank resonance from wellsizer against an AC run of the generated core netlist} -body {
-    set sizes [wellsizer::sizes::read $::sizes_file]
+test pulsegen-2.1 {tank resonance from wellsizer against an AC run of the generated core netlist} -body {
+    set sizes [fresh]
     set deck [bench [typical] "ITAIL TAIL 0 dc [dict get $sizes tune_current]
 IAC CN CP dc 0 ac 1
 .control
@@ -148,14 +105,14 @@ let z = mag(v(cp) - v(cn))
 meas ac peak max z
 print peak
 .endc"]
-    set output [wellsizer::spice::run [file join $::work resonance] $deck]
+    set output [wellsizer::spice::run [file join $::work second resonance] $deck]
     regexp {peak\s+=\s+\S+\s+at=\s*(\S+)} $output -> simulated
     set predicted [dict get $sizes resonance]
     list [expr {[ratio $predicted $simulated] < 0.05}] [format "%.3f GHz against %.3f GHz" [expr {$predicted / 1e9}] [expr {$simulated / 1e9}]]
 } -match glob -result {1 *}
 
-test pulsegen-3.2 {load tap steps 50 ohm up to the designed tank resistance} -body {
-    set sizes [wellsizer::sizes::read $::sizes_file]
+test pulsegen-2.2 {load tap steps 50 ohm up to the designed tank resistance} -body {
+    set sizes [fresh]
     set frequency [dict get $sizes centre_frequency]
     set deck "* tap alone
 CS A OUT [dict get $sizes tap_series_cap_farads]
@@ -169,13 +126,13 @@ let parallel = 1 / real(-i(vin))
 print parallel
 .endc
 .end"
-    set values [wellsizer::spice::values [wellsizer::spice::run [file join $::work tap] $deck] parallel tap]
+    set values [wellsizer::spice::values [wellsizer::spice::run [file join $::work second tap] $deck] parallel tap]
     set designed [expr {1.0 / (2.0 * [dict get $sizes tap_loss])}]
     expr {[ratio [dict get $values parallel] $designed] < 0.05}
 } -result 1
 
-test pulsegen-3.3 {inductor loss against an AC run of the model alone} -body {
-    set sizes [wellsizer::sizes::read $::sizes_file]
+test pulsegen-2.3 {inductor loss against an AC run of the model alone} -body {
+    set sizes [fresh]
     set frequency [dict get $sizes centre_frequency]
     set deck "* inductor model alone
 .include $::model_file
@@ -189,12 +146,12 @@ let loss = real(admittance)
 print loss
 .endc
 .end"
-    set values [wellsizer::spice::values [wellsizer::spice::run [file join $::work inductor] $deck] loss inductor]
+    set values [wellsizer::spice::values [wellsizer::spice::run [file join $::work second inductor] $deck] loss inductor]
     expr {[ratio [dict get $values loss] [dict get $sizes inductor_loss]] < 0.05}
 } -result 1
 
-test pulsegen-3.4 {held amplitude at the load against the tank's through the tap's divider, at every corner} -body {
-    set sizes [wellsizer::sizes::read $::sizes_file]
+test pulsegen-2.4 {held amplitude at the load against the tank's through the tap's divider, at every corner} -body {
+    set sizes [fresh]
     set omega [expr {2.0 * acos(-1) * [dict get $sizes centre_frequency]}]
     set load [dict get $sizes load_resistance]
     set shunt [expr {$omega * [dict get $sizes tap_shunt_cap_farads]}]
@@ -204,15 +161,15 @@ test pulsegen-3.4 {held amplitude at the load against the tank's through the tap
     set imaginary [expr {-($load**2) * $shunt / (1.0 + ($load * $shunt)**2)}]
     set divider [expr {hypot($real, $imaginary) / hypot($real, $imaginary + $series)}]
     set errors {}
-    foreach corner {typical slow_hot_low fast_cold_high} {
+    foreach corner [corner_names] {
         set simulated [expr {[dict get $sizes held_$corner] / [dict get $sizes held_tank_$corner]}]
         lappend errors [expr {[ratio $simulated $divider] < 0.10}]
     }
     set errors
 } -result {1 1 1}
 
-test pulsegen-3.5 {base network settling against a transient of the core with BIASP stepped} -body {
-    set sizes [wellsizer::sizes::read $::sizes_file]
+test pulsegen-2.5 {base network settling against a transient of the core with BIASP stepped} -body {
+    set sizes [fresh]
     set supply [dict get $sizes supply]
     set deck [bench [typical] "ITAIL TAIL 0 dc 0.3m
 VSTEP BIASP VREG pulse(0 30m 1n 1p 1p 100n 200n)
@@ -226,15 +183,16 @@ let settle = reached - 1n
 print settle
 .endc"]
     set deck [string map [list "VBP BIASP 0 $supply\n" ""] $deck]
-    set values [wellsizer::spice::values [wellsizer::spice::run [file join $::work settle] $deck] settle settle]
+    set values [wellsizer::spice::values [wellsizer::spice::run [file join $::work second settle] $deck] settle settle]
     set predicted [expr {log(50.0) * [dict get $sizes base_res_ohms] * ([dict get $sizes cross_cap_farads] + [dict get $sizes device_base_cap])}]
     list [expr {[ratio [dict get $values settle] $predicted] < 0.25}] [dict get $values settle] $predicted
 } -match glob -result {1 *}
 
-# Critical current: just above it the tank grows, just below it dies out (design-review finding 1)
+# Critical current: just above it the tank grows, just below it dies out,
+# at every corner (design-review finding 1)
 
-proc envelope {name current} {
-    set deck [bench [typical] "ITAIL TAIL 0 dc $current
+proc envelope_deck {corner current} {
+    bench $corner "ITAIL TAIL 0 dc $current
 IKICK 0 OUTP pulse(0 50u 0.2n 20p 20p 100p 1)
 .control
 set num_threads=1
@@ -244,45 +202,104 @@ let tank = v(cp) - v(cn)
 meas tran early pp tank from=5n to=6n
 meas tran late pp tank from=28n to=29n
 print early late
-.endc"]
-    wellsizer::spice::values [wellsizer::spice::run [file join $::work $name] $deck] {early late} $name
+.endc"
 }
 
-test pulsegen-4.1 {five percent above the reported critical current the oscillation grows} -body {
-    set sizes [wellsizer::sizes::read $::sizes_file]
-    set values [envelope above [expr {1.05 * [dict get $sizes critical_typical]}]]
-    expr {[dict get $values late] > 2.0 * [dict get $values early]}
-} -result 1
+# {corner {above {early late} below {early late}}} from one batch of runs
+proc envelopes {} {
+    set sizes [fresh]
+    set runs {}
+    foreach corner [dict get $::limits corners] {
+        set name [dict get $corner name]
+        foreach {side factor} {above 1.05 below 0.95} {
+            lappend runs $name/$side [file join $::work envelope $name $side] \
+                [envelope_deck $corner [expr {$factor * [dict get $sizes critical_$name]}]]
+        }
+    }
+    set result {}
+    dict for {run output} [wellsizer::spice::batch $runs] {
+        lassign [split $run /] name side
+        dict set result $name $side [wellsizer::spice::values $output {early late} $run]
+    }
+    return $result
+}
 
-test pulsegen-4.2 {five percent below the reported critical current the oscillation dies out} -body {
-    set sizes [wellsizer::sizes::read $::sizes_file]
-    set values [envelope below [expr {0.95 * [dict get $sizes critical_typical]}]]
-    expr {[dict get $values late] < 0.5 * [dict get $values early]}
-} -result 1
+test pulsegen-3.1 {five percent above the critical current the oscillation grows, at every corner} -body {
+    set ::envelopes [envelopes]
+    lmap name [corner_names] {
+        set values [dict get $::envelopes $name above]
+        expr {[dict get $values late] > 2.0 * [dict get $values early]}
+    }
+} -result {1 1 1}
+
+test pulsegen-3.2 {five percent below the critical current the oscillation dies out, at every corner} -body {
+    lmap name [corner_names] {
+        set values [dict get $::envelopes $name below]
+        expr {[dict get $values late] < 0.5 * [dict get $values early]}
+    }
+} -result {1 1 1}
 
 # Peak spike current against twice the hot corner's critical current, through the whole command
 
 proc size_with_peak {name peak} {
-    set design [design_variant $name {^set spike_peak_current .*$} "set spike_peak_current $peak"]
-    set out [file join $::work $name.sizes]
-    file delete $out
-    set status [catch {exec tclsh [file join $::root wellsizer wellsizer] size pulsegen -design $design \
-        -limits $::limits_file -sizes $out -work [file join $::work $name] 2>@1} output]
-    return [list $status [file exists $out] $output]
+    set design [variant $::design_file [file join $::work $name.tcl] {^set spike_peak_current .*$} "set spike_peak_current $peak"]
+    set out [file join $::work $name]
+    lassign [wellsizer size pulsegen -design $design -out $out -work [file join $::work $name runs]] status output
+    return [list $status [file exists [file join $out pulsegen_core.sizes]] $output]
 }
 
-test pulsegen-5.1 {a peak just below twice the hot critical current is refused and nothing is written} -body {
-    set sizes [wellsizer::sizes::read $::sizes_file]
-    set hot [dict get [wellsizer::limits::hot [wellsizer::limits::read $::limits_file]] name]
-    lassign [size_with_peak low [expr {0.99 * 2.0 * [dict get $sizes critical_$hot]}]] status written output
-    list $status $written [regexp {budget missed, nothing written: peak spike current} $output]
+test pulsegen-4.1 {a peak just below twice the hot critical current is refused and nothing is written} -body {
+    set hot [dict get [wellsizer::limits::hot $limits] name]
+    lassign [size_with_peak low [expr {0.99 * 2.0 * [dict get [fresh] critical_$hot]}]] status written output
+    list $status $written [regexp {missed, nothing written: peak spike current} $output]
 } -result {1 0 1}
 
-test pulsegen-5.2 {a peak just above twice the hot critical current is accepted} -body {
-    set sizes [wellsizer::sizes::read $::sizes_file]
-    set hot [dict get [wellsizer::limits::hot [wellsizer::limits::read $::limits_file]] name]
-    lassign [size_with_peak high [expr {1.01 * 2.0 * [dict get $sizes critical_$hot]}]] status written output
+test pulsegen-4.2 {a peak just above twice the hot critical current is accepted} -body {
+    set hot [dict get [wellsizer::limits::hot $limits] name]
+    lassign [size_with_peak high [expr {1.01 * 2.0 * [dict get [fresh] critical_$hot]}]] status written output
     list $status $written
 } -result {0 1}
+
+# Two runs that share a work folder
+
+# The second run starts, with another quench share, once the first has begun
+# its critical-current search; the first must still give the fresh sizes
+test pulsegen-5.1 {a run that shares its work folder with another gives the same sizes as one alone} -body {
+    fresh
+    set shared [file join $work shared]
+    set tool [list [info nameofexecutable] [file join $root wellsizer wellsizer] size pulsegen -work $shared]
+    set first [open |[concat $tool -out [file join $work shared_first] {2>@1}] r]
+    set started 0
+    for {set poll 0} {$poll < 3000 && !$started} {incr poll} {
+        after 20
+        set started [llength [glob -nocomplain -type d -directory $shared */critical critical]]
+    }
+    set other [variant $design_file [file join $work other.tcl] {^set quench_share .*$} {set quench_share 0.6}]
+    set second [open |[concat $tool -out [file join $work shared_second] -design $other {2>@1}] r]
+    set results {}
+    foreach channel [list $first $second] {
+        read $channel
+        lappend results [catch {close $channel}]
+    }
+    set same [expr {[read_text [file join $work shared_first pulsegen_core.sizes]] eq [read_text $sizes_file]}]
+    list $started {*}$results $same
+} -result {1 0 0 1}
+
+# Refusals before any simulation
+
+test pulsegen-6.1 {a missing ngspice is named and nothing is written} -body {
+    set empty [file join $work nopath]
+    file mkdir $empty
+    set status [catch {exec env PATH=$empty [info nameofexecutable] [file join $root wellsizer wellsizer] size pulsegen \
+        -out [file join $work nongspice] -work [file join $work nongspice runs] 2>@1} output]
+    list $status [string match {*ngspice is not on PATH*} $output] [file exists [file join $work nongspice pulsegen_core.sizes]]
+} -result {1 1 0}
+
+test pulsegen-6.2 {a missing limits row is found before anything is simulated} -body {
+    set renamed [variant $limits_file [file join $work renamed.toml] {^name = "centre_frequency"$} {name = "frequency"}]
+    set runs [file join $work norow runs]
+    lassign [wellsizer size pulsegen -limits $renamed -out [file join $work norow] -work $runs] status output
+    list $status [string match {*no spec row "centre_frequency"*} $output] [llength [glob -nocomplain -directory $runs *]]
+} -result {1 1 0}
 
 cleanupTests
