@@ -46,8 +46,10 @@ proc femto {value} {
     return [format %.6gf [expr {$value * 1e15}]]
 }
 
-# sizes, through wellsizer's own reader
-source [file join [file dirname [file dirname $here]] wellsizer lib sizes.tcl]
+# sizes, through wellsizer's own reader, which takes its number rule from design.tcl
+foreach name {design sizes} {
+    source [file join [file dirname [file dirname $here]] wellsizer lib $name.tcl]
+}
 proc read_sizes {path} {
     global device_sizes
     if {[catch {wellsizer::sizes::read $path} sizes]} {
