@@ -288,9 +288,10 @@ test pulsegen-5.1 {a run that shares its work folder with another gives the same
 # Refusals before any simulation
 
 test pulsegen-6.1 {a missing ngspice is named and nothing is written} -body {
-    set empty [file join $work nopath]
-    file mkdir $empty
-    set status [catch {exec env PATH=$empty [info nameofexecutable] [file join $root wellsizer wellsizer] size pulsegen \
+    set path [file join $work nopath]
+    file mkdir $path
+    file link -symbolic [file join $path env] [auto_execok env]
+    set status [catch {exec env PATH=$path [info nameofexecutable] [file join $root wellsizer wellsizer] size pulsegen \
         -out [file join $work nongspice] -work [file join $work nongspice runs] 2>@1} output]
     list $status [string match {*ngspice is not on PATH*} $output] [file exists [file join $work nongspice pulsegen_core.sizes]]
 } -result {1 1 0}

@@ -64,6 +64,12 @@ test views-1.5 {a missing key is named with its file, without a Tcl trace} -body
         [string match {*while executing*} $output] $untouched $netlisted
 } -result {1 1 0 1 0}
 
+test views-1.15 {a missing key that the schematic needs is named with its file, without a Tcl trace} -body {
+    lassign [views [sizes missing_length {^quench_l .*$} {}]] status output untouched netlisted
+    list $status [string match {*missing_length/pulsegen_core.sizes has no quench_l*} $output] \
+        [string match {*while executing*} $output] $untouched $netlisted
+} -result {1 1 0 1 0}
+
 test views-1.6 {with PDK_ROOT unset nothing is written} -body {
     set folder [sizes nokit]
     set saved $::env(PDK_ROOT)

@@ -20,7 +20,8 @@ On a fresh machine of the project's kind (ngspice, xschem, KLayout, Magic, netge
 | xschem | netlisting the generated schematics with the kit's xschemrc |
 | KLayout | drawing the layout with the kit's PCells |
 | Magic | the project's own extraction of the core |
-| tclsh 8.6 and tcllib | wellsizer and its tests |
+| tclsh 8.6 and tcllib | wellsizer and its tests (tcllib's json reads the kit's PCell limits) |
+| patch | applying the deliberate test bugs of `tests/mutants/` to a copy |
 
 Only a run of `signoff run signoff/pulsegen.toml` whose last line is SIGNOFF PASS is signed off. Every item that is not met yet is listed in `signoff/pending` with its reason, and a run with open items ends with SIGNOFF OPEN.
 
@@ -28,17 +29,43 @@ Only a run of `signoff run signoff/pulsegen.toml` whose last line is SIGNOFF PAS
 
 | path | holds |
 |---|---|
-| `wellsizer/` | the tool (`wellsizer/wellsizer`), its Tcl packages in `lib/` and the tcltest tests in `tests/` |
-| `blocks/pulsegen/` | design choices (`design.tcl`), the sizes, the generated schematic, symbol and inductor model, the layout and extraction scripts |
+| `wellsizer/` | the tool (`wellsizer/wellsizer`), the Tcl packages every block uses in `lib/` and the tcltest tests in `tests/` |
+| `blocks/pulsegen/` | the block's design choices (`design.tcl`) and one set of files for each cell, named after it |
 | `signoff/` | `pulsegen.toml`, the copy of the specification's limits, the pending list |
 | `tests/cases/` | test inputs written for the project |
-| `doc/` | the design description |
+| `tests/mutants/` | deliberate test bugs, each applied to a copy of the tool by `wellsizer/tests/mutants.test` |
+| `doc/` | the design description and the design review |
+
+The files of the oscillator core, `pulsegen_core`:
+
+| file | holds | written by |
+|---|---|---|
+| `pulsegen_core.tcl` | the sizing recipe: design equations, characterisation, critical-current search, budgets and the size checks of the views | |
+| `pulsegen_core_template.sch` | the drawn schematic, with each size as a placeholder `@{key}` | |
+| `pulsegen_core.sizes` | the sizes and the figures they were derived from | `wellsizer size pulsegen` |
+| `pulsegen_core.sch`, `pulsegen_core.sym` | schematic and symbol | `wellsizer views pulsegen` |
+| `pulsegen_core_inductor3.lib` | the lumped model of the kit's inductor3 at the drawn geometry | `wellsizer views pulsegen` |
+| `pulsegen_core_layout.py` | the KLayout script that draws the core from the sizes | |
+| `pulsegen_core_pex.tcl` | builds the core's extracted netlist: Magic without the inductor, the spiral's own run, the inductor inserted, every device compared with the sizes | |
+| `pulsegen_core_magic.tcl` | the Magic procedures that `pulsegen_core_pex.tcl` runs | |
+| `pulsegen_core_spiral.py` | copies the inductor's metal alone for the spiral's run | |
 
 ## wellsizer commands
 
 | command | does |
 |---|---|
-| `wellsizer size pulsegen` | characterises the devices, sizes the core, finds the critical current at every corner, prints each budget and writes `blocks/pulsegen/pulsegen.sizes` |
-| `wellsizer views pulsegen` | writes the core's schematic, symbol and inductor model from the sizes and netlists the schematic into `build/pulsegen/` |
+| `wellsizer size BLOCK` | for each cell of the block, characterises the devices, sizes the cell, finds the critical current at every corner, prints each budget with its margin and writes `blocks/BLOCK/CELL.sizes` |
+| `wellsizer views BLOCK` | reads and checks every cell's sizes, then writes each cell's schematic, symbol and models and netlists the schematic into `build/BLOCK/` |
 
-A limit that cannot be read, a design choice that is missing or a budget that is missed stops the tool with a message that names it, and nothing is written.
+A cell's recipe is `blocks/BLOCK/BLOCK.tcl` or `blocks/BLOCK/BLOCK_PART.tcl`, in a namespace named after the cell, with its design choices (`choices`) and the procedures `size`, `check` and `views`. The tool finds the recipes by that name alone, so a new cell needs no change to the tool.
+
+| option | command | default |
+|---|---|---|
+| `-design FILE` | size | `blocks/BLOCK/design.tcl` |
+| `-limits FILE` | size | `signoff/BLOCK.limits.toml` |
+| `-out DIR` | size: where `CELL.sizes` go; views: where the views go | `blocks/BLOCK` |
+| `-sizes DIR` | views: where `CELL.sizes` are read | `blocks/BLOCK` |
+| `-build DIR` | views: where the netlists go | `build/BLOCK` |
+| `-work DIR` | both: the parent of the run folders | `build/wellsizer/BLOCK` |
+
+Each run works in a new folder of its own under `-work`, so two runs never share their decks. `size` reads the limits, the design file and every limits row it needs, and finds ngspice, xschem and the kit, before it simulates anything. A limit that cannot be read, a design choice that is missing or not a plain finite number, a missing tool or a missed budget stops the tool with a message that names it, and nothing is written. `views` checks every size (present, positive, drawable by the kit's PCells and consistent with the figures it was derived from) before it writes anything, and writes each file whole through a temporary file and a rename.
