@@ -35,7 +35,7 @@ The inductor (L1, inductor3) spans the collectors CP and CN, with its centre tap
 Inductor model
 --------------
 
-The kit ships no model for inductor3 and no field solver is installed, so wellsizer writes a lumped model (``blocks/pulsegen/inductor3.lib``). The inductance comes from the current-sheet expression for an octagonal spiral, with the coefficients 1.07, 2.29, 0 and 0.19 (Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", Section III). The series resistance is the TopMetal2 sheet resistance of the kit's typical stack (11 mohm per square, 3 um thick) times the number of squares along the mean octagon, raised by the skin effect at the centre frequency and by aluminium's temperature coefficient (3.53e-3 per kelvin, as in the kit's parasitic resistor model). The capacitance between the ends is the overlap of the underpass with the turns it crosses. The two halves are coupled with k = 0.6, an assumption that sets only the common-mode inductance. The differential inductance is exact by construction. Capacitance to the substrate is left to the extraction, so it is never counted twice.
+The kit ships no model for inductor3 and no field solver is installed, so wellsizer writes a lumped model (``blocks/pulsegen/pulsegen_core_inductor3.lib``). The inductance comes from the current-sheet expression for an octagonal spiral, with the coefficients 1.07, 2.29, 0 and 0.19 (Mohan et al., "Simple Accurate Expressions for Planar Spiral Inductances", Section III). The series resistance is the TopMetal2 sheet resistance of the kit's typical stack (11 mohm per square, 3 um thick) times the number of squares along the mean octagon, raised by the skin effect at the centre frequency and by aluminium's temperature coefficient (3.53e-3 per kelvin, as in the kit's parasitic resistor model). The capacitance between the ends is the overlap of the underpass with the turns it crosses. The two halves are coupled with k = 0.6, an assumption that sets only the common-mode inductance. The differential inductance is exact by construction. Capacitance to the substrate is left to the extraction, so it is never counted twice.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +89,13 @@ The load tap is a two-capacitor L-section. The shunt capacitor across the 50 ohm
      - Nx = 7
 
 The whole tank then holds 1.02 pF differential, for a resonance of 6.00 GHz.
+
+Schematic
+---------
+
+``blocks/pulsegen/pulsegen_core.sch`` is the drawn template ``pulsegen_core_template.sch`` with its sizes filled in from ``pulsegen_core.sizes``. The coil sits on top with its centre tap up to VREG, and CP and CN run down either side. The tank capacitors and the quench resistor lie across CP and CN, the pair sits below with its emitters joined to TAIL, and the coupling capacitors cross over to the opposite bases. The taps hang off the sides to OUTP and OUTN. Each size in the template is a placeholder ``@{key}`` that names a key of the sizes file, and a key that the sizes file lacks stops the tool. The netlist of the filled template has the same devices, nets and values as the label-per-pin schematic that the first core was signed off with (test ``xschem.test``).
+
+Before ``wellsizer views`` writes a view it checks every size the views read. Each must be present and positive, drawable by the kit's PCells (the rppd and cmim ranges, the whole Nx of npn13G2 and the 5 nm grid, read from the kit's ``sg13g2_tech.json``) and consistent with the figures it was derived from: each MIM's capacitance from its sides, each resistor's value from its length, the inductance and series resistance from the coil's geometry, the resonance from the inductance and the tank capacitance, and Nx from the characterised device. A sizes file cut inside a value, a zero-width MIM or a missing key is refused with the key and the file named, and no view is touched.
 
 Critical current
 ----------------
@@ -153,7 +160,7 @@ Budgets
 Checks against second simulations
 ---------------------------------
 
-Each figure that wellsizer reports is compared once with a second simulation or an independent expression in ``make test``.
+Each figure that wellsizer reports is compared once with a second simulation or an independent expression in ``make test``. The tests size the core afresh into a folder of their own and compare with that run, so a change in the code shows at once and not through stale committed numbers. The figures below come from the committed sizes, which the fresh run reproduces to 1e-6 (test ``pulsegen-1.2``). The critical-current envelopes were read from the decks of ``pulsegen-3.1`` and ``pulsegen-3.2`` run on the committed sizes. Each budget's figure and bound is also compared with a hand calculation on a fixed sizes file (``tests/cases/pulsegen/budgets.sizes``), and ``tests/mutants/`` holds three deliberate bugs (settling divided by the base resistance, the least instead of the largest other tank loss, the fT sweep read one point off) that those tests must catch.
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +181,8 @@ Each figure that wellsizer reports is compared once with a second simulation or 
      - AC run of the inductor model alone
      - 4.58 mS against 4.65 mS
    * - critical current
-     - constant-tail transients of 30 ns at 1.05 and 0.95 times the typical critical current
-     - the envelope grows from 4.6 mV to 74 mV above it and falls from 0.23 mV to 0.22 uV below it
+     - constant-tail transients of 30 ns at 1.05 and 0.95 times the critical current, at every corner
+     - above it the envelope grows from 4.6 to 74 mV (typical), 4.4 to 100 mV (slow_hot_low) and 5.1 to 53 mV (fast_cold_high); below it it falls from 0.23 mV to 0.22 uV, 0.31 mV to 0.90 uV and 0.17 mV to 0.065 uV
    * - held amplitude, load against tank
      - the tap's capacitive divider with the 50 ohm load at 6 GHz, 0.50
      - 0.512, 0.514 and 0.509 at the three corners
@@ -189,7 +196,7 @@ Each figure that wellsizer reports is compared once with a second simulation or 
 Layout
 ------
 
-``blocks/pulsegen/layout.py`` draws the core with the kit's PCells (inductor3, npn13G2, cmim, rppd, ptap1) and routes it in the same script, with every placement computed from the sizes file. The inductor sits at the top, kept as its own PCell instance, with its pins on its bottom edge. Everything else hangs below it in a block mirrored about the inductor's axis. CP and CN run straight down from LA and LB as 6 um TopMetal1 trunks, and VREG runs down the axis on TopMetal2. The tank capacitors sit either side of the axis just under the pins, with the tap capacitors further out toward OUTP and OUTN. The quench resistor lies across the axis under them, the pair below it with its emitters joined on the axis, and the cross-coupling capacitors and base resistors below the pair. ptap1 rails and straps tie the substrate to VSS beside every device. Every port is labelled on metal in the top cell, and CP and CN are labelled on their trunks.
+``blocks/pulsegen/pulsegen_core_layout.py`` draws the core with the kit's PCells (inductor3, npn13G2, cmim, rppd, ptap1) and routes it in the same script, with every placement computed from the sizes file. The inductor sits at the top, kept as its own PCell instance, with its pins on its bottom edge. Everything else hangs below it in a block mirrored about the inductor's axis. CP and CN run straight down from LA and LB as 6 um TopMetal1 trunks, and VREG runs down the axis on TopMetal2. The tank capacitors sit either side of the axis just under the pins, with the tap capacitors further out toward OUTP and OUTN. The quench resistor lies across the axis under them, the pair below it with its emitters joined on the axis, and the cross-coupling capacitors and base resistors below the pair. ptap1 rails and straps tie the substrate to VSS beside every device. Every port is labelled on metal in the top cell, and CP and CN are labelled on their trunks.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +213,7 @@ Layout
 Extraction
 ----------
 
-Magic cannot extract the inductor, so the core is signed off on its own extracted netlist (``build/pex/pulsegen_core.spice``, written by ``blocks/pulsegen/extracted.tcl``). Magic extracts the layout with the inductor's instance deleted and its three pins painted back, and the inductor is inserted there as the kit device inductor3, whose lumped model comes from ``spice.include``. The npn13G2 emitters, which Magic alone leaves unconnected, are joined to the Metal1 over each window and counted into Nx. Each device takes the name of the schematic device whose named nets it shares, so that benches can probe it.
+Magic cannot extract the inductor, so the core is signed off on its own extracted netlist (``build/pex/pulsegen_core.spice``, written by ``blocks/pulsegen/pulsegen_core_pex.tcl``, which runs the Magic procedures of ``pulsegen_core_magic.tcl``). Magic extracts the layout with the inductor's instance deleted and its three pins painted back, and the inductor is inserted there as the kit device inductor3, whose lumped model comes from ``spice.include``. The npn13G2 emitters, which Magic alone leaves unconnected, are joined to the Metal1 over each window and counted into Nx. Each device takes the name of the schematic device whose named nets it shares, so that benches can probe it.
 
 The spiral's capacitance to the substrate comes from a second Magic run of the inductor cell alone, cut where the centre tap meets the outer turn. That run reads only the spiral's metal and vias. The PCell covers the spiral with NoFill markers on every metal level, and Magic reads them as obstruction metal and takes them as a shield. With them, the spiral read 16.2 fF, about a quarter of what the kit's own coefficients give for the drawn metal. Without them it reads 57.5 fF (26.4 fF on the LA half, 28.8 fF on the LB half and 2.3 fF on the tap lead). Each half winding's share is split equally between its two ends, so CP gets 13.2 fF, CN 14.4 fF and VREG 29.9 fF. The 14.1 fF that Magic finds between the spiral's pieces is left out, because the model holds the capacitance between the ends.
 
