@@ -6,9 +6,9 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set work [file join $root build tests mutants]
 
-# Apply one patch of tests/mutants to a fresh copy and run budgets.test there:
-# {applied exit-status summary-line}
-proc mutant {name} {
+# Apply one patch of tests/mutants to a fresh copy and run some of its tests
+# there: {applied exit-status summary-line}
+proc mutant {name {tests {-file budgets.test}}} {
     set copy [file join $::work $name]
     file delete -force $copy
     file mkdir $copy
@@ -19,7 +19,7 @@ proc mutant {name} {
     if {$name ne "unpatched" && [catch {exec patch -d $copy -p1 --forward --batch -i $patch 2>@1} output]} {
         return [list 0 - $output]
     }
-    set status [catch {exec [info nameofexecutable] [file join $copy wellsizer tests all.tcl] -file budgets.test 2>@1} output]
+    set status [catch {exec [info nameofexecutable] [file join $copy wellsizer tests all.tcl] {*}$tests 2>@1} output]
     if {![regexp -line {^\d+ passed, \d+ failed.*$} $output summary]} {
         set summary "no summary line"
     }
@@ -42,8 +42,14 @@ test mutants-1.3 {the fT sweep read one point off is caught} -body {
     mutant ft_one_off
 } -match glob -result {1 1 {* passed, [1-9]* failed*}}
 
+# The critical current at the hot and cold corners is seen only by their own
+# transients, since the typical corner and the budgets stay as they were
+test mutants-1.4 {the hot and cold corners' critical currents exchanged are caught} -body {
+    mutant corners_swapped {-file pulsegen.test -match pulsegen-3.*}
+} -match glob -result {1 1 {* passed, [1-9]* failed*}}
+
 test mutants-2.1 {every patch in tests/mutants has a test here} -body {
     lsort [lmap path [glob -directory [file join $root tests mutants] *.patch] {file rootname [file tail $path]}]
-} -result {ft_one_off loss_least settle_divided}
+} -result {corners_swapped ft_one_off loss_least settle_divided}
 
 cleanupTests
