@@ -381,6 +381,7 @@ proc ::pulsegen_core::check {sizes where} {
         foreach side {w l} {
             wellsizer::devices::drawable cmim_side ${mim}_$side [dict get $sizes ${mim}_$side] $where
         }
+        wellsizer::devices::drawable cmim_farads ${mim}_farads [dict get $sizes ${mim}_farads] $where
     }
     foreach resistor {quench base_res} {
         wellsizer::devices::drawable rppd_width ${resistor}_w [dict get $sizes ${resistor}_w] $where

@@ -99,6 +99,19 @@ for keys, low, high in RANGES:
             steps = round(value * 1e6, 3) / grid
             if abs(steps - round(steps)) > 1e-6:
                 problems.append(f"{key} {value:g} is off the kit's grid of {grid:g} um")
+# The inductor PCell widens a diameter under its own minimum for the width,
+# space and turns without a word, so that minimum comes from the kit's own
+# function, on the 0.01 um grid the PCell draws on.
+if not problems:
+    from sg13g2_pycell_lib.ihp.utility_functions import inductor_minD
+    least = inductor_minD(microns("inductor_width"), microns("inductor_space"), int(values["inductor_turns"]), 0.01)
+    if microns("inductor_diameter") < least - 1e-6:
+        problems.append(f"inductor_diameter {values['inductor_diameter']:g} is below the {least:g} um that the kit's "
+                        f"inductor3 draws at least for its width, space and turns")
+    for key in ("inductor_width", "inductor_space", "inductor_diameter"):
+        steps = round(microns(key), 3) / 0.01
+        if abs(steps - round(steps)) > 1e-6:
+            problems.append(f"{key} {values[key]:g} is off the 0.01 um grid the kit's inductor3 draws on")
 if problems:
     raise RuntimeError("\n".join(f"pulsegen_core_layout.py: {sizes}: {problem}" for problem in problems))
 

@@ -66,7 +66,8 @@ proc ::wellsizer::devices::limits {} {
     set found {}
     foreach {key name} {
         rppd_minW rppd_min_width rppd_maxW rppd_max_width rppd_minL rppd_min_length rppd_maxL rppd_max_length
-        cmim_minLW cmim_min_side cmim_maxLW cmim_max_side npn13G2_minNX npn_min_nx npn13G2_maxNX npn_max_nx
+        cmim_minLW cmim_min_side cmim_maxLW cmim_max_side cmim_minC cmim_min_farads cmim_maxC cmim_max_farads
+        npn13G2_minNX npn_min_nx npn13G2_maxNX npn_max_nx
     } {
         if {![dict exists $params $key]} {
             fail "$path has no $key"
@@ -81,13 +82,15 @@ proc ::wellsizer::devices::limits {} {
     return $limits
 }
 
-# One size against the kit: kind is rppd_width, rppd_length, cmim_side or npn_nx
+# One size against the kit: kind is rppd_width, rppd_length, cmim_side,
+# cmim_farads or npn_nx
 proc ::wellsizer::devices::drawable {kind key value where} {
     set kit [limits]
     switch -- $kind {
         rppd_width {set range [list [dict get $kit rppd_min_width] [dict get $kit rppd_max_width]]}
         rppd_length {set range [list [dict get $kit rppd_min_length] [dict get $kit rppd_max_length]]}
         cmim_side {set range [list [dict get $kit cmim_min_side] [dict get $kit cmim_max_side]]}
+        cmim_farads {set range [list [dict get $kit cmim_min_farads] [dict get $kit cmim_max_farads]]}
         npn_nx {set range [list [dict get $kit npn_min_nx] [dict get $kit npn_max_nx]]}
         default {fail "no kit limit for $kind"}
     }
@@ -96,7 +99,7 @@ proc ::wellsizer::devices::drawable {kind key value where} {
         if {$value != round($value)} {
             fail "$where: $key is $value, but npn13G2 takes a whole Nx"
         }
-    } else {
+    } elseif {$kind ne "cmim_farads"} {
         set steps [expr {$value / [dict get $kit grid]}]
         if {abs($steps - round($steps)) > 1e-6} {
             fail [format "%s: %s is %.6g um, off the kit's %.3g um grid" $where $key [expr {$value * 1e6}] \

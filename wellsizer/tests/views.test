@@ -142,6 +142,11 @@ test views-2.5 {Nx of 0, 1, 10, 11 and 7.5} -body {
     lmap nx {0 1 10 11 7.5} {catch {wellsizer::devices::drawable npn_nx pair_nx $nx test}}
 } -result {1 0 0 1 1}
 
+test views-2.7 {MIM capacitance either side of the kit's largest} -body {
+    list [catch {wellsizer::devices::drawable cmim_farads tank_cap_farads 8.01e-12 test}] \
+        [catch {wellsizer::devices::drawable cmim_farads tank_cap_farads 7.99e-12 test}]
+} -result {1 0}
+
 test views-2.6 {a size off the kit's 5 nm grid is refused} -body {
     wellsizer::devices::drawable rppd_length quench_l 3.862e-6 test
 } -returnCodes error -match glob -result {*quench_l is 3.862 um, off the kit's 0.005 um grid*}
