@@ -198,6 +198,8 @@ Layout
 
 ``blocks/pulsegen/pulsegen_core_layout.py`` draws the core with the kit's PCells (inductor3, npn13G2, cmim, rppd, ptap1) and routes it in the same script, with every placement computed from the sizes file. The inductor sits at the top, kept as its own PCell instance, with its pins on its bottom edge. Everything else hangs below it in a block mirrored about the inductor's axis. CP and CN run straight down from LA and LB as 6 um TopMetal1 trunks, and VREG runs down the axis on TopMetal2. The tank capacitors sit either side of the axis just under the pins, with the tap capacitors further out toward OUTP and OUTN. The quench resistor lies across the axis under them, the pair below it with its emitters joined on the axis, and the cross-coupling capacitors and base resistors below the pair. ptap1 rails and straps tie the substrate to VSS beside every device. Every port is labelled on metal in the top cell, and CP and CN are labelled on their trunks.
 
+The script refuses, before it draws anything, every size that the kit's PCells cannot draw as asked: rppd width and length and the cmim sides outside the ranges of the kit's ``sg13g2_tech.json``, an Nx or a turn count that is not whole or out of range, a length off the 5 nm grid, and an inductor width, space or diameter off the inductor's 0.01 um grid or under its minimum. The rppd PCell draws a width or length under 0.5 um at 0.5 um without an error, and the inductor3 PCell widens a diameter under its least for the width, space and turns (58.82 um at 6 um, 2.1 um and two turns, from the kit's own function), so neither can be left to the PCell. After placing each rppd and cmim the script also compares the drawn body with the asked size.
+
 .. list-table::
    :header-rows: 1
 
@@ -213,7 +215,7 @@ Layout
 Extraction
 ----------
 
-Magic cannot extract the inductor, so the core is signed off on its own extracted netlist (``build/pex/pulsegen_core.spice``, written by ``blocks/pulsegen/pulsegen_core_pex.tcl``, which runs the Magic procedures of ``pulsegen_core_magic.tcl``). Magic extracts the layout with the inductor's instance deleted and its three pins painted back, and the inductor is inserted there as the kit device inductor3, whose lumped model comes from ``spice.include``. The npn13G2 emitters, which Magic alone leaves unconnected, are joined to the Metal1 over each window and counted into Nx. Each device takes the name of the schematic device whose named nets it shares, so that benches can probe it.
+Magic cannot extract the inductor, so the core is signed off on its own extracted netlist (``build/pex/pulsegen_core.spice``, written by ``blocks/pulsegen/pulsegen_core_pex.tcl``, which runs the Magic procedures of ``pulsegen_core_magic.tcl``). Magic extracts the layout with the inductor's instance deleted and its three pins painted back, and the inductor is inserted there as the kit device inductor3, whose lumped model comes from ``spice.include``. The npn13G2 emitters, which Magic alone leaves unconnected, are joined to the Metal1 over each window and counted into Nx. Each device takes the name of the schematic device whose named nets it shares, so that benches can probe it. Every schematic device must find exactly one extracted device and every extracted device a name, and each w, l and Nx must equal the sizes file to half the kit's grid, so a resistor joined to an inner net or a device drawn from other sizes stops the extraction.
 
 The spiral's capacitance to the substrate comes from a second Magic run of the inductor cell alone, cut where the centre tap meets the outer turn. That run reads only the spiral's metal and vias. The PCell covers the spiral with NoFill markers on every metal level, and Magic reads them as obstruction metal and takes them as a shield. With them, the spiral read 16.2 fF, about a quarter of what the kit's own coefficients give for the drawn metal. Without them it reads 57.5 fF (26.4 fF on the LA half, 28.8 fF on the LB half and 2.3 fF on the tap lead). Each half winding's share is split equally between its two ends, so CP gets 13.2 fF, CN 14.4 fF and VREG 29.9 fF. The 14.1 fF that Magic finds between the spiral's pieces is left out, because the model holds the capacitance between the ends.
 

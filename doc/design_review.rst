@@ -90,3 +90,58 @@ Every case below holds for the plan as written. Each concerns a part that is not
      - a polarity or power miss at a crossing goes unseen
      - The bpm bench, with its mismatch samples, runs at every crossing too, including hot at 3.6 V, and a miss is treated as in the pulse bench.
      - not built yet (``wellsizer:review:crossings_bpm``)
+
+Review of the landed core
+-------------------------
+
+The first core, as it landed, was tried as a new user would try it. Every case below failed on that code and is now a test in ``make test``. The last two were found while the others were repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - ``wellsizer views`` with a sizes file cut inside a value (``base_res_l 3.6``) or holding ``tank_cap_w 0`` exited 0 and wrote a schematic with a 3.6 m resistor or a zero-width MIM. With PDK_ROOT unset it wrote the views before it failed, and a missing key gave a raw Tcl trace.
+     - a damaged view is written without a word
+     - views reads every size it needs and checks that each is present, positive, drawable by the kit's PCells and consistent with the figures it was derived from. Only then does it netlist the schematics in a run folder and write each file through a temporary file and a rename.
+     - ``views-1.1`` to ``views-1.15``, ``views-2.1`` to ``views-2.7``
+   * - 2
+     - Two sizing runs that shared the work folder both exited 0, and the first run's critical currents came from the second run's core.
+     - wrong sizes written as good
+     - Every run works in a new folder of its own, claimed with an exclusive temporary file.
+     - ``pulsegen-5.1``
+   * - 3
+     - The layout script drew a quench resistor of l = 0.1 um or w = 0.1 um as the kit's 0.5 um, or joined it to an inner net, and the extraction accepted it.
+     - a layout that does not match its sizes
+     - The layout refuses every size the kit cannot draw as asked, and the extraction compares every device's w, l, Nx and nets with the sizes file and the schematic.
+     - ``layout-2.1`` to ``layout-2.6``, ``extracted-4.1`` to ``extracted-4.6``
+   * - 4
+     - The settling budget computed with the base resistance divided instead of multiplied, the loss budget taking the least of the other losses, and the fT sweep read one point off all passed ``make`` and the whole suite.
+     - a wrong budget reads as met
+     - Each budget's figure and bound is tested against a hand calculation on a fixed sizes file, the loss budget with its largest loss first, in the middle and last, and the fT peak on synthetic sweeps. The three bugs are kept as patches that a test applies to a copy.
+     - ``budgets-1.1`` to ``budgets-3.8``, ``mutants-1.1`` to ``mutants-1.3``
+   * - 5
+     - Only the typical corner's critical current had a second simulation, and the tests compared with the committed sizes. A bug that exchanged the hot and cold corners' results passed the whole suite.
+     - a wrong hot-corner figure goes unseen
+     - The tests size afresh into a folder of their own and run the 1.05 and 0.95 transients at every corner of the limits file.
+     - ``pulsegen-1.2``, ``pulsegen-3.1``, ``pulsegen-3.2``, ``mutants-1.4``
+   * - 6
+     - ``while 1 {}`` in the design file hung the tool, NaN and Inf passed the design check, a missing ngspice was reported as "child process exited abnormally", and a missing limits row was found after 53 decks.
+     - a hang, a silent nonsense value, an unclear error
+     - The design file is read as ``set NAME NUMBER`` lines and never run, because a loop with an empty body never reaches an interpreter's command limit. Numbers must be plain finite decimals. ngspice, xschem, the kit and every limits row are found before the first deck.
+     - ``design-1.7`` to ``design-1.12``, ``pulsegen-6.1``, ``pulsegen-6.2``
+   * - 7
+     - The kit's inductor3 PCell widens a diameter under its least for the width, space and turns without an error, while its label keeps the asked value, so neither the layout nor the extraction saw it.
+     - a coil other than the sized one
+     - The layout takes the least diameter from the kit's own function and refuses a smaller one.
+     - ``layout-2.7`` to ``layout-2.9``
+   * - 8
+     - A test file that stopped with an error was counted as passed by ``wellsizer/tests/all.tcl``.
+     - a broken test reads as a pass
+     - all.tcl counts such a file as a failure and fails the run.
+     - ``runner-1.1`` to ``runner-1.4``
