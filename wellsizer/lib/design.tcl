@@ -17,25 +17,35 @@ proc ::wellsizer::design::number {text} {
     return [expr {abs(double($text)) < 1e300}]
 }
 
+# Numbered lines of a text file, without blank lines and comments: {number text ...}
+proc ::wellsizer::design::lines {path what} {
+    if {![file readable $path]} {
+        return -code error -errorcode {WELLSIZER FILE} "cannot read the $what $path"
+    }
+    set channel [open $path]
+    set text [::read $channel]
+    close $channel
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set body [string trim $line]
+        if {$body ne "" && [string index $body 0] ne "#"} {
+            lappend lines $number $body
+        }
+    }
+    return $lines
+}
+
 # The design file holds `set NAME NUMBER` lines and comments only. It is read
 # as lines rather than run in an interpreter, because a loop with an empty
 # body never reaches an interpreter's command limit.
 proc ::wellsizer::design::read {path choices} {
-    if {![file readable $path]} {
-        fail "cannot read the design file $path"
+    if {[catch {lines $path "design file"} lines]} {
+        fail $lines
     }
-    set channel [open $path]
-    set lines [split [::read $channel] \n]
-    close $channel
-
     set design {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set body [string trim $line]
-        if {$body eq "" || [string index $body 0] eq "#"} {
-            continue
-        }
+    foreach {number body} $lines {
         if {![regexp {^set\s+([A-Za-z_][A-Za-z0-9_]*)\s+(\S+)$} $body -> name value]} {
             fail "$path:$number: not a `set NAME NUMBER` line: $body"
         }

@@ -10,20 +10,11 @@ proc ::wellsizer::sizes::fail {message} {
 }
 
 proc ::wellsizer::sizes::read {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
+    if {[catch {wellsizer::design::lines $path "sizes file"} lines]} {
+        fail $lines
     }
-    set channel [open $path]
-    set lines [split [::read $channel] \n]
-    close $channel
     set sizes {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
+    foreach {number line} $lines {
         if {![regexp {^([a-z][a-z0-9_]*)\s+(\S+)$} $line -> key value] || ![wellsizer::design::number $value]} {
             fail "$path:$number: not a `key number` line: $line"
         }
