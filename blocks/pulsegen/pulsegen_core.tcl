@@ -20,9 +20,9 @@ namespace eval ::pulsegen_core {
     variable search_points 4
     variable held_level 0.02
 
-    # Drawn devices: size keys and the kit limit each must meet
+    # Drawn MIMs by size key, and rppd by size key with the characterised width it was sized at
     variable mims {tank_cap cross_cap tap_series_cap tap_shunt_cap}
-    variable resistors {quench base_res}
+    variable resistors {quench quench base_res base}
 }
 
 proc ::pulsegen_core::fail {message} {
@@ -76,6 +76,7 @@ proc ::pulsegen_core::collector_side {figures cross coupling tap_parallel} {
     set well [expr {[dict get $figures collector_cap] - $feedback}]
     return [expr {$well + $feedback * (1.0 + $coupling) + $cross * (1.0 - $coupling) + $tap_parallel}]
 }
+
 # Tank, tap, quench resistor and base network from the design equations
 proc ::pulsegen_core::equations {design figures} {
     variable pi
@@ -169,6 +170,7 @@ proc ::pulsegen_core::equations {design figures} {
     dict set sizes quench_loss [expr {1.0 / $quench_drawn}]
     return $sizes
 }
+
 proc ::pulsegen_core::inductor_model {sizes command} {
     set model [wellsizer::inductor::model [dict get $sizes inductor_turns] [dict get $sizes inductor_width] \
         [dict get $sizes inductor_space] [dict get $sizes inductor_diameter] [dict get $sizes centre_frequency]]
@@ -177,6 +179,7 @@ proc ::pulsegen_core::inductor_model {sizes command} {
         diameter [wellsizer::devices::um [dict get $sizes inductor_diameter]] frequency [dict get $sizes centre_frequency]]
     return [wellsizer::inductor::subcircuit $model $command $geometry]
 }
+
 # Constant-tail transient of the core: a kick into the load, then the envelope early and late
 proc ::pulsegen_core::tail_deck {netlist model corner supply load current {stop 12e-9}} {
     return [string map [list @corner [wellsizer::spice::corner_lines $corner] @netlist $netlist @model $model \
@@ -204,11 +207,13 @@ print early late held held_tank
 .endc
 .end}]
 }
+
 # The kick leaves a few mV at most, so a late envelope far above it is a held oscillation
 proc ::pulsegen_core::oscillates {values} {
     variable held_level
     return [expr {[dict get $values late] > [dict get $values early] || [dict get $values late] > $held_level}]
 }
+
 # Critical current at every corner: rounds of parallel runs that narrow a geometric bracket
 proc ::pulsegen_core::critical {sizes limits netlist model folder} {
     variable search_low
@@ -373,6 +378,7 @@ proc ::pulsegen_core::agree {a b} {
 # was derived from, so a view is never written from a damaged sizes file
 proc ::pulsegen_core::check {sizes where} {
     variable mims
+    variable resistors
     variable pi
     wellsizer::sizes::require $sizes [view_keys] $where
 
@@ -383,7 +389,7 @@ proc ::pulsegen_core::check {sizes where} {
         }
         wellsizer::devices::drawable cmim_farads ${mim}_farads [dict get $sizes ${mim}_farads] $where
     }
-    foreach resistor {quench base_res} {
+    foreach resistor [dict keys $resistors] {
         wellsizer::devices::drawable rppd_width ${resistor}_w [dict get $sizes ${resistor}_w] $where
         wellsizer::devices::drawable rppd_length ${resistor}_l [dict get $sizes ${resistor}_l] $where
     }
@@ -399,7 +405,7 @@ proc ::pulsegen_core::check {sizes where} {
             [dict create mim_large [dict get $sizes device_mim_large] mim_small [dict get $sizes device_mim_small]] \
             [dict get $sizes ${mim}_w] [dict get $sizes ${mim}_l]] "${mim}_w, ${mim}_l"
     }
-    foreach {resistor figure} {quench quench base_res base} {
+    dict for {resistor figure} $resistors {
         lappend derived ${resistor}_ohms [dict get $sizes ${resistor}_ohms] [wellsizer::devices::poly_ohms \
             [dict get $sizes device_${figure}_short] [dict get $sizes device_${figure}_long] [dict get $sizes ${resistor}_l]] \
             ${resistor}_l
