@@ -331,6 +331,7 @@ proc ::pulsegen_core::report {sizes limits} {
 
 # Characterise, size, find the critical current at every corner, check the budgets
 proc ::pulsegen_core::size {design limits folder command} {
+    puts "pulsegen_core: characterising the devices at typical"
     set figures [characterise $design $limits $folder]
     set sizes [equations $design $figures]
     dict for {key value} $figures {
@@ -342,6 +343,7 @@ proc ::pulsegen_core::size {design limits folder command} {
     }
     set netlist [file normalize [wellsizer::xschem::netlist [file join $core pulsegen_core.sch] $core]]
     set model [file normalize [file join $core pulsegen_core_inductor3.lib]]
+    puts "pulsegen_core: searching the critical current at [llength [dict get $limits corners]] corners"
     set critical [critical $sizes $limits $netlist $model $folder]
     foreach corner [dict get $limits corners] {
         set name [dict get $corner name]

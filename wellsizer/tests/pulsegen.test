@@ -262,17 +262,17 @@ test pulsegen-4.2 {a peak just above twice the hot critical current is accepted}
 
 # Two runs that share a work folder
 
-# The second run starts, with another quench share, once the first has begun
-# its critical-current search; the first must still give the fresh sizes
+# The second run starts, with another quench share, once the first says it
+# has begun its critical-current search; the first must still give the fresh
+# sizes
 test pulsegen-5.1 {a run that shares its work folder with another gives the same sizes as one alone} -body {
     fresh
     set shared [file join $work shared]
     set tool [list [info nameofexecutable] [file join $root wellsizer wellsizer] size pulsegen -work $shared]
     set first [open |[concat $tool -out [file join $work shared_first] {2>@1}] r]
     set started 0
-    for {set poll 0} {$poll < 3000 && !$started} {incr poll} {
-        after 20
-        set started [llength [glob -nocomplain -type d -directory $shared */critical critical]]
+    while {!$started && [gets $first line] >= 0} {
+        set started [string match {*searching the critical current*} $line]
     }
     set other [variant $design_file [file join $work other.tcl] {^set quench_share .*$} {set quench_share 0.6}]
     set second [open |[concat $tool -out [file join $work shared_second] -design $other {2>@1}] r]
