@@ -59,10 +59,8 @@ proc read_sizes {path} {
     foreach pairs [dict values $device_sizes] {
         lappend keys {*}[dict values $pairs]
     }
-    foreach key [lsort -unique $keys] {
-        if {![dict exists $sizes $key]} {
-            fail "$path has no $key"
-        }
+    if {[catch {wellsizer::sizes::require $sizes [lsort -unique $keys] $path} message]} {
+        fail $message
     }
     return $sizes
 }
@@ -555,7 +553,7 @@ foreach net [lsort $floating] {
 file mkdir [file dirname $netlist_file]
 set file [open $netlist_file w]
 puts $file "* $cell, written by: tclsh $argv0 $gds_file $netlist_file $schematic_file $sizes_file"
-puts $file "* devices and wiring capacitance from Magic, the inductor's sizes from [file tail $sizes_file]"
+puts $file "* devices and wiring capacitance from Magic, each device checked against [file tail $sizes_file], the inductor's sizes taken from it"
 puts $file ".subckt $cell $ports"
 puts $file [join $body \n]
 puts $file ".ends $cell"
