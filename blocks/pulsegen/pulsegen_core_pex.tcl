@@ -46,8 +46,8 @@ proc femto {value} {
     return [format %.6gf [expr {$value * 1e15}]]
 }
 
-# sizes, through wellsizer's own reader, which takes its number rule from design.tcl
-foreach name {design sizes} {
+# sizes and the kit's grid, through wellsizer's own readers
+foreach name {design sizes devices} {
     source [file join [file dirname [file dirname $here]] wellsizer lib $name.tcl]
 }
 proc read_sizes {path} {
@@ -63,22 +63,6 @@ proc read_sizes {path} {
         fail $message
     }
     return $sizes
-}
-
-# The kit's drawing grid, in um
-proc kit_grid {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {
-        fail "PDK_ROOT is not set"
-    }
-    set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout python sg13g2_pycell_lib sg13g2_tech.json]
-    if {[catch {package require json}]} {
-        fail "tcllib's json package is needed to read $path"
-    }
-    if {[catch {dict get [json::json2dict [read_text $path]] techParams grid} grid] || ![string is double -strict $grid]} {
-        fail "$path gives no grid"
-    }
-    return $grid
 }
 
 # Magic
@@ -155,7 +139,9 @@ if {$argc != 4} {
 lassign $argv gds_file netlist_file schematic_file sizes_file
 set started [clock milliseconds]
 set sizes [read_sizes $sizes_file]
-set grid [kit_grid]
+if {[catch {dict get [wellsizer::devices::limits] grid} grid]} {
+    fail $grid
+}
 if {![file exists $gds_file]} {
     fail "no layout $gds_file"
 }
@@ -509,7 +495,7 @@ foreach device [lsort -index 1 $devices] {
         if {$parameter eq "Nx"} {
             set off [expr {$value != $wanted}]
         } else {
-            set off [expr {abs([si_value $value] - $wanted) > $grid * 1e-6 / 2}]
+            set off [expr {abs([si_value $value] - $wanted) > $grid / 2}]
         }
         if {$off} {
             lappend problems "$name has $parameter=$value in the layout, $sizes_file gives $key $wanted"
