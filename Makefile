@@ -12,16 +12,20 @@ CORE_SIZES := $(BLOCK)/pulsegen_core.sizes
 CORE_SCH := build/pulsegen/pulsegen_core.spice
 CORE_GDS := build/layout/pulsegen_core.gds
 CORE_PEX := build/pex/pulsegen_core.spice
+CORE_BENCH := build/bench/core_pulse
 
-.PHONY: all size views layout extract test unit signoff clean
+# `make redraw` clears this to remake the views from the committed sizes
+SIZING := size
 
-all: extract
+.PHONY: all size views layout extract redraw bench test unit signoff clean
+
+all: extract bench
 
 size:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	$(WELLSIZER) size pulsegen
 
-views: size
+views: $(SIZING)
 	$(WELLSIZER) views pulsegen
 
 layout: views
@@ -31,6 +35,19 @@ layout: views
 extract: layout
 	mkdir -p build/pex
 	tclsh $(BLOCK)/pulsegen_core_pex.tcl $(CORE_GDS) $(CORE_PEX) $(CORE_SCH) $(CORE_SIZES)
+
+redraw:
+	$(MAKE) extract SIZING=
+
+# the core's pulse bench at the typical corner, on the schematic
+bench: views
+	rm -rf $(CORE_BENCH)
+	mkdir -p $(CORE_BENCH)
+	cp build/pulsegen/pulsegen_core_tb_pulse.spice build/pulsegen/pulsegen_core_inductor3.lib $(CORE_BENCH)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(CORE_BENCH)
+	cd $(CORE_BENCH) && ngspice -b pulsegen_core_tb_pulse.spice > ngspice.log 2>&1
+	@echo "core_pulse at typical, schematic, TAIL from the stand-in spike:"
+	@$(WELLSIZER) measure pulse $(CORE_BENCH)
 
 signoff: extract
 	signoff run signoff/pulsegen.toml

@@ -5,7 +5,7 @@ set centre_frequency 6.0e9
 set inductor_turns 2
 set inductor_width 6.0e-6
 set inductor_space 2.1e-6
-set inductor_diameter 80.0e-6
+set inductor_diameter 160.0e-6
 
 # load tap: each 50 ohm output is stepped up to this many times its value
 set load_resistance 50.0
@@ -13,11 +13,11 @@ set tap_ratio 4.0
 set tap_shunt_q 1.0
 
 # share of the tank's conductance taken by the quench resistor
-set quench_share 0.5
+set quench_share 0.70
 set quench_width 8.0e-6
 
 # pair: the largest tail current one device must carry at its peak fT
-set pair_current 16.0e-3
+set pair_current 20.0e-3
 
 # cross-coupling and base network
 set coupling_ratio 0.8
@@ -28,4 +28,16 @@ set base_width 1.0e-6
 set supply 1.5
 set tune_current 3.0e-3
 set clock_frequency 200.0e6
-set spike_peak_current 16.0e-3
+
+# the spike the core is sized for: I0 / (1 + t / t0) from each rising clock
+# edge, t0 at the reference temperature and following absolute temperature
+set spike_peak_current 20.0e-3
+set spike_t0 95.0e-12
+set spike_reference_temperature 27.0
+set spike_rest_current 0.3e-3
+
+# the spike path holds I0 and I0 t0 / VT within this fraction of the above
+set spike_window 0.2
+
+# pair imbalance from the phase control at the reference temperature (PTAT)
+set phase_offset 0.1

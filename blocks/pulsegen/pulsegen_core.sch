@@ -65,22 +65,22 @@ model=inductor3
 spiceprefix=X
 w=6e-06
 s=2.1e-06
-d=8e-05
+d=0.00016
 nr_r=2
 m=1
 }
 C {sg13g2_pr/cap_cmim.sym} -200 -470 0 0 {name=C1
 model=cap_cmim
 spiceprefix=X
-w=1.631e-05
-l=1.631e-05
+w=8.69e-06
+l=8.69e-06
 m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 0 -470 2 1 {name=C2
 model=cap_cmim
 spiceprefix=X
-w=1.631e-05
-l=1.631e-05
+w=8.69e-06
+l=8.69e-06
 m=1
 }
 C {sg13g2_pr/rppd.sym} 200 -470 0 0 {name=R1
@@ -89,22 +89,22 @@ spiceprefix=X
 body=VSS
 b=0
 m=1
-value=134.0232079
+value=88.59260734
 w=8e-06
-l=3.86e-06
+l=2.46e-06
 }
 C {sg13g2_pr/cap_cmim.sym} -160 -250 0 0 {name=C3
 model=cap_cmim
 spiceprefix=X
-w=1.245e-05
-l=1.245e-05
+w=1.32e-05
+l=1.32e-05
 m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 160 -250 0 1 {name=C4
 model=cap_cmim
 spiceprefix=X
-w=1.245e-05
-l=1.245e-05
+w=1.32e-05
+l=1.32e-05
 m=1
 }
 C {sg13g2_pr/cap_cmim.sym} -460 -360 0 1 {name=C5
@@ -138,12 +138,12 @@ m=1
 C {sg13g2_pr/npn13G2.sym} -340 -60 0 1 {name=Q1
 model=npn13G2
 spiceprefix=X
-Nx=7
+Nx=8
 }
 C {sg13g2_pr/npn13G2.sym} 340 -60 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
-Nx=7
+Nx=8
 }
 C {sg13g2_pr/rppd.sym} -160 0 0 0 {name=R2
 model=rppd

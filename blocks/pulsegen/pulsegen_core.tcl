@@ -7,7 +7,8 @@ namespace eval ::pulsegen_core {
         centre_frequency inductor_turns inductor_width inductor_space inductor_diameter
         load_resistance tap_ratio tap_shunt_q quench_share quench_width
         pair_current coupling_ratio base_resistance base_width
-        supply tune_current clock_frequency spike_peak_current
+        supply tune_current clock_frequency spike_peak_current spike_t0 spike_reference_temperature
+        spike_rest_current spike_window phase_offset
     }
 
     variable ports {VREG inout VSS inout TAIL inout BIASP in BIASN in OUTP out OUTN out}
@@ -19,6 +20,14 @@ namespace eval ::pulsegen_core {
     variable search_rounds 4
     variable search_points 4
     variable held_level 0.02
+
+    # Pulse runs: t0 at nominal and 5 % either side, and the spike path's
+    # window corners as {I0 I0*t0/VT} steps of one window each
+    variable t0_scales {0.95 1.0 1.05}
+    variable window_steps {{-1 -1} {-1 1} {1 -1} {1 1}}
+    variable vpp_factor 1.2
+    variable fwhm_factor 0.8
+    variable authority_least 1.3
 
     # Drawn MIMs by size key, and rppd by size key with the characterised width it was sized at
     variable mims {tank_cap cross_cap tap_series_cap tap_shunt_cap}
@@ -32,10 +41,16 @@ proc ::pulsegen_core::fail {message} {
 # Every limit the sizing reads, taken before anything is simulated
 proc ::pulsegen_core::bounds {limits} {
     wellsizer::limits::corner $limits typical
+    set fc_min [wellsizer::limits::bound $limits centre_frequency min]
+    set fc_max [wellsizer::limits::bound $limits centre_frequency max]
     return [dict create \
         hot [dict get [wellsizer::limits::hot $limits] name] \
-        frequency_min [expr {[wellsizer::limits::bound $limits centre_frequency min] * 1e9}] \
-        frequency_max [expr {[wellsizer::limits::bound $limits centre_frequency max] * 1e9}]]
+        frequency_min [expr {$fc_min * 1e9}] \
+        frequency_max [expr {$fc_max * 1e9}] \
+        fc_min $fc_min fc_max $fc_max \
+        bw10_min [wellsizer::limits::bound $limits bandwidth_10db min] \
+        fwhm_max [wellsizer::limits::bound $limits envelope_fwhm max] \
+        vpp_min [wellsizer::limits::bound $limits amplitude min]]
 }
 
 proc ::pulsegen_core::check_design {design path} {
@@ -84,7 +99,8 @@ proc ::pulsegen_core::equations {design figures} {
     set omega [expr {2.0 * $pi * $frequency}]
     set sizes {}
     foreach key {inductor_turns inductor_width inductor_space inductor_diameter centre_frequency
-            supply load_resistance tune_current clock_frequency spike_peak_current base_resistance} {
+            supply load_resistance tune_current clock_frequency spike_peak_current spike_t0
+            spike_reference_temperature spike_rest_current spike_window phase_offset base_resistance} {
         dict set sizes $key [dict get $design $key]
     }
     dict set sizes pair_nx [dict get $figures nx]
@@ -312,6 +328,236 @@ proc ::pulsegen_core::budgets {sizes limits} {
     return $list
 }
 
+# Pulse runs
+
+# The sizes with the quench resistor tripled, drawn as the quench fault draws it
+proc ::pulsegen_core::quench_tripled {sizes} {
+    set wanted [expr {3.0 * [dict get $sizes quench_ohms]}]
+    lassign [wellsizer::devices::poly_length [dict get $sizes device_quench_short] \
+        [dict get $sizes device_quench_long] $wanted] length drawn
+    dict set sizes quench_l $length
+    dict set sizes quench_ohms $drawn
+    dict set sizes quench_loss [expr {1.0 / $drawn}]
+    return $sizes
+}
+
+# The pulse bench's netlist at one corner and spike: its MODEL lines give
+# way to the corner's, and its model is included by its full path
+proc ::pulsegen_core::bench_deck {bench corner i0_scale ctail_scale t0_scale} {
+    set text [wellsizer::work::text $bench]
+    set model [file join [file dirname [file normalize $bench]] pulsegen_core_inductor3.lib]
+    set edits [list \
+        {^\.lib cornerMOSlv\.lib mos_tt\n\.lib cornerHBT\.lib hbt_typ\n\.lib cornerRES\.lib res_typ\n\.lib cornerCAP\.lib cap_typ$} \
+        [wellsizer::spice::corner_lines $corner] \
+        {^\.include pulsegen_core_inductor3\.lib$} ".include $model" \
+        {^\.param i0_scale=1 ctail_scale=1 t0_scale=1$} \
+        ".param i0_scale=$i0_scale ctail_scale=$ctail_scale t0_scale=$t0_scale"]
+    foreach {pattern replacement} $edits {
+        if {[regsub -all -line $pattern $text [string map {\\ \\\\ & \\&} $replacement] text] != 1} {
+            fail "the pulse bench $bench does not hold exactly one line block matching $pattern"
+        }
+    }
+    return $text
+}
+
+# Every pulse run at every corner: t0 swept with the core nominal and with the
+# quench resistor tripled, and the window's corners with the core nominal.
+# Returns one record each: {corner kind i0_scale ctail_scale t0_scale figures}.
+proc ::pulsegen_core::pulse_runs {benches limits window folder} {
+    variable t0_scales
+    variable window_steps
+    set plan {}
+    foreach corner [dict get $limits corners] {
+        set name [dict get $corner name]
+        foreach scale $t0_scales {
+            lappend plan [list $corner t0 1.0 1.0 $scale]
+            lappend plan [list $corner quench 1.0 1.0 $scale]
+        }
+        foreach step $window_steps {
+            lassign $step i0_step ctail_step
+            lappend plan [list $corner window [expr {1.0 + $i0_step * $window}] [expr {1.0 + $ctail_step * $window}] 1.0]
+        }
+    }
+
+    set runs {}
+    set number 0
+    foreach item $plan {
+        lassign $item corner kind i0_scale ctail_scale t0_scale
+        set bench [dict get $benches [expr {$kind eq "quench" ? "quench" : "nominal"}]]
+        set run [file join $folder pulse [dict get $corner name] [format %02d-%s [incr number] $kind]]
+        lappend runs $number $run [bench_deck $bench $corner $i0_scale $ctail_scale $t0_scale]
+    }
+    set outputs [wellsizer::spice::batch $runs]
+
+    set records {}
+    set number 0
+    foreach item $plan {
+        lassign $item corner kind i0_scale ctail_scale t0_scale
+        incr number
+        set run [file join $folder pulse [dict get $corner name] [format %02d-%s $number $kind]]
+        set where [format "the pulse run at %s (%s, I0 x%g, I0 t0/VT x%g, t0 x%g)" [dict get $corner name] \
+            $kind $i0_scale $ctail_scale $t0_scale]
+        if {[regexp -line {^\s*(?:Error|ERROR).*$|wellsizer: ngspice exited.*$} [dict get $outputs $number] line]} {
+            fail "$where: $line"
+        }
+        if {[catch {wellsizer::pulse::measure [file join $run pulse.txt]} figures]} {
+            fail "$where: $figures"
+        }
+        lappend records [dict create corner [dict get $corner name] kind $kind i0_scale $i0_scale \
+            ctail_scale $ctail_scale t0_scale $t0_scale figures $figures]
+    }
+    return $records
+}
+
+proc ::pulsegen_core::run_name {record} {
+    if {[dict get $record kind] eq "window"} {
+        return [format "%s, I0 x%g, I0 t0/VT x%g" [dict get $record corner] \
+            [dict get $record i0_scale] [dict get $record ctail_scale]]
+    }
+    return [format "%s, t0 x%g" [dict get $record corner] [dict get $record t0_scale]]
+}
+
+# The record of a kind whose figure is worst: sense min picks the least
+proc ::pulsegen_core::worst {records kind figure sense} {
+    set found {}
+    foreach record $records {
+        if {[dict get $record kind] ne $kind} {
+            continue
+        }
+        set value [dict get $record figures $figure]
+        if {$found eq "" || ($sense eq "min" ? $value < $best : $value > $best)} {
+            set found $record
+            set best $value
+        }
+    }
+    if {$found eq ""} {
+        fail "no $kind pulse run to take $figure from"
+    }
+    return $found
+}
+
+# Quench authority at each corner: the faulted FWHM over the nominal one at
+# the same t0, least over t0. Returns {corner {ratio t0_scale} ...}.
+proc ::pulsegen_core::authority {records} {
+    set nominal {}
+    foreach record $records {
+        if {[dict get $record kind] eq "t0"} {
+            dict set nominal [dict get $record corner] [format %g [dict get $record t0_scale]] [dict get $record figures fwhm_ns]
+        }
+    }
+    set result {}
+    foreach record $records {
+        if {[dict get $record kind] ne "quench"} {
+            continue
+        }
+        set corner [dict get $record corner]
+        set scale [format %g [dict get $record t0_scale]]
+        if {![dict exists $nominal $corner $scale]} {
+            fail "the quench run at $corner, t0 x$scale has no nominal run to compare with"
+        }
+        set ratio [expr {[dict get $record figures fwhm_ns] / [dict get $nominal $corner $scale]}]
+        if {![dict exists $result $corner] || $ratio < [lindex [dict get $result $corner] 0]} {
+            dict set result $corner [list $ratio $scale]
+        }
+    }
+    if {![dict size $result]} {
+        fail "no quench pulse runs"
+    }
+    return $result
+}
+
+# The three pulse budgets on the worst runs, as {name figure bound sense unit}
+proc ::pulsegen_core::pulse_budgets {records limits} {
+    variable vpp_factor
+    variable fwhm_factor
+    variable authority_least
+    set bounds [bounds $limits]
+    set list {}
+    set least [worst $records t0 vpp_mv min]
+    lappend list [list "least vpp ([run_name $least]) against $vpp_factor times the amplitude row" \
+        [expr {[dict get $least figures vpp_mv] * 1e-3}] [expr {$vpp_factor * [dict get $bounds vpp_min] * 1e-3}] min V]
+    set widest [worst $records t0 fwhm_ns max]
+    lappend list [list "greatest FWHM ([run_name $widest]) against $fwhm_factor times the envelope_fwhm row" \
+        [expr {[dict get $widest figures fwhm_ns] * 1e-9}] [expr {$fwhm_factor * [dict get $bounds fwhm_max] * 1e-9}] max s]
+    dict for {corner found} [authority $records] {
+        lassign $found ratio scale
+        lappend list [list "quench authority at $corner (t0 x$scale), tripled over nominal FWHM" \
+            $ratio $authority_least min {}]
+    }
+    return $list
+}
+
+# Every pulse row at every window run: the misses, each named
+proc ::pulsegen_core::window_misses {records limits} {
+    set bounds [bounds $limits]
+    set rows [list \
+        fc_ghz [dict get $bounds fc_min] min "centre_frequency" \
+        fc_ghz [dict get $bounds fc_max] max "centre_frequency" \
+        bw10_mhz [dict get $bounds bw10_min] min "bandwidth_10db" \
+        fwhm_ns [dict get $bounds fwhm_max] max "envelope_fwhm" \
+        vpp_mv [dict get $bounds vpp_min] min "amplitude"]
+    set misses {}
+    set seen 0
+    foreach record $records {
+        if {[dict get $record kind] ne "window"} {
+            continue
+        }
+        incr seen
+        foreach {figure bound sense row} $rows {
+            set value [dict get $record figures $figure]
+            if {$sense eq "min" ? $value < $bound : $value > $bound} {
+                lappend misses [format "%s misses %s: %s = %.4g against %s %g" [run_name $record] $row \
+                    $figure $value [expr {$sense eq "min" ? "at least" : "at most"}] $bound]
+            }
+        }
+    }
+    if {!$seen} {
+        fail "no window pulse runs"
+    }
+    return $misses
+}
+
+proc ::pulsegen_core::pulse_report {records} {
+    puts ""
+    puts [format "%-44s %10s %10s %10s %10s" "pulse run" "fc GHz" "bw10 MHz" "FWHM ns" "vpp mV"]
+    foreach record $records {
+        set figures [dict get $record figures]
+        puts [format "%-44s %10.3f %10.0f %10.3f %10.1f" "[dict get $record kind]: [run_name $record]" \
+            [dict get $figures fc_ghz] [dict get $figures bw10_mhz] [dict get $figures fwhm_ns] [dict get $figures vpp_mv]]
+    }
+}
+
+# Figures kept in the sizes: each corner's worst over t0, its nominal fc and
+# bw10, the faulted FWHM at nominal t0 and the least authority
+proc ::pulsegen_core::pulse_figures {records} {
+    set figures {}
+    set ratios [authority $records]
+    foreach record $records {
+        set corner [dict get $record corner]
+        set values [dict get $record figures]
+        set kind [dict get $record kind]
+        if {$kind eq "t0"} {
+            foreach {key figure sense} {vpp_mv vpp_mv min fwhm_ns fwhm_ns max} {
+                set name pulse_${key}_$corner
+                set value [dict get $values $figure]
+                if {![dict exists $figures $name] || ($sense eq "min" ? $value < [dict get $figures $name] : $value > [dict get $figures $name])} {
+                    dict set figures $name $value
+                }
+            }
+            if {[dict get $record t0_scale] == 1.0} {
+                dict set figures pulse_fc_ghz_$corner [dict get $values fc_ghz]
+                dict set figures pulse_bw10_mhz_$corner [dict get $values bw10_mhz]
+            }
+        } elseif {$kind eq "quench" && [dict get $record t0_scale] == 1.0} {
+            dict set figures pulse_quench_fwhm_ns_$corner [dict get $values fwhm_ns]
+        }
+    }
+    dict for {corner found} $ratios {
+        dict set figures pulse_authority_$corner [lindex $found 0]
+    }
+    return $figures
+}
+
 proc ::pulsegen_core::report {sizes limits} {
     set engineering wellsizer::budget::engineering
     puts ""
@@ -329,7 +575,8 @@ proc ::pulsegen_core::report {sizes limits} {
     }
 }
 
-# Characterise, size, find the critical current at every corner, check the budgets
+# Characterise, size, find the critical current at every corner, check the
+# budgets, then run the pulse bench on the sized core
 proc ::pulsegen_core::size {design limits folder command} {
     puts "pulsegen_core: characterising the devices at typical"
     set figures [characterise $design $limits $folder]
@@ -337,12 +584,17 @@ proc ::pulsegen_core::size {design limits folder command} {
     dict for {key value} $figures {
         dict set sizes device_$key $value
     }
-    set core [file join $folder core]
-    dict for {name text} [views $sizes $command "the sizes being made"] {
-        wellsizer::work::write [file join $core $name] $text
+    set benches {}
+    foreach {variant variant_sizes} [list nominal $sizes quench [quench_tripled $sizes]] {
+        set stage [file join $folder $variant]
+        dict for {name text} [views $variant_sizes $command "the sizes being made"] {
+            wellsizer::work::write [file join $stage $name] $text
+        }
+        dict set netlists $variant [file normalize [wellsizer::xschem::netlist [file join $stage pulsegen_core.sch] $stage]]
+        dict set benches $variant [file normalize [wellsizer::xschem::netlist [file join $stage pulsegen_core_tb_pulse.sch] $stage 1]]
     }
-    set netlist [file normalize [wellsizer::xschem::netlist [file join $core pulsegen_core.sch] $core]]
-    set model [file normalize [file join $core pulsegen_core_inductor3.lib]]
+    set netlist [dict get $netlists nominal]
+    set model [file normalize [file join $folder nominal pulsegen_core_inductor3.lib]]
     puts "pulsegen_core: searching the critical current at [llength [dict get $limits corners]] corners"
     set critical [critical $sizes $limits $netlist $model $folder]
     foreach corner [dict get $limits corners] {
@@ -353,7 +605,18 @@ proc ::pulsegen_core::size {design limits folder command} {
     }
     wellsizer::budget::check [budgets $sizes $limits]
     report $sizes $limits
-    return $sizes
+
+    puts "pulsegen_core: running the pulse bench at [llength [dict get $limits corners]] corners"
+    set records [pulse_runs $benches $limits [dict get $design spike_window] $folder]
+    pulse_report $records
+    puts ""
+    wellsizer::budget::check [pulse_budgets $records $limits]
+    set misses [window_misses $records $limits]
+    if {[llength $misses]} {
+        fail "the pulse rows miss in the spike path's window, nothing written: [join $misses {; }]"
+    }
+    puts "every pulse row holds at every window run"
+    return [dict merge $sizes [pulse_figures $records]]
 }
 
 # Views
@@ -365,7 +628,9 @@ proc ::pulsegen_core::view_keys {} {
         inductor_inductance inductor_resistance tank_capacitance resonance
         pair_nx device_nx device_mim_large device_mim_small
         quench_w quench_l quench_ohms device_quench_short device_quench_long
-        base_res_w base_res_l base_res_ohms device_base_short device_base_long}
+        base_res_w base_res_l base_res_ohms device_base_short device_base_long
+        supply load_resistance clock_frequency phase_offset
+        spike_peak_current spike_t0 spike_reference_temperature spike_rest_current}
     foreach mim $mims {
         lappend keys ${mim}_w ${mim}_l ${mim}_farads
     }
@@ -433,13 +698,25 @@ proc ::pulsegen_core::check {sizes where} {
     }
 }
 
+# The pulse bench writes out the third clock period, opened 100 ps before
+# its rising edge so that the measurement sees the pulse start from rest
+proc ::pulsegen_core::bench_window {sizes} {
+    set period [expr {1.0 / [dict get $sizes clock_frequency]}]
+    set lead 100e-12
+    return [dict create bench_period $period bench_start [expr {2.0 * $period - $lead}] \
+        bench_stop [expr {3.0 * $period - $lead}]]
+}
+
 # The core's views as {file text}, after every size has been checked
 proc ::pulsegen_core::views {sizes command where} {
     variable ports
     variable here
     check $sizes $where
+    set bench [dict merge $sizes [bench_window $sizes]]
     return [dict create \
         pulsegen_core.sch [wellsizer::xschem::fill [file join $here pulsegen_core_template.sch] $sizes $command $where] \
+        pulsegen_core_tb_pulse.sch [wellsizer::xschem::fill [file join $here pulsegen_core_tb_pulse_template.sch] \
+            $bench $command $where] \
         pulsegen_core.sym [wellsizer::xschem::symbol $command $ports] \
         pulsegen_core_inductor3.lib [inductor_model $sizes $command]]
 }

@@ -115,8 +115,9 @@ proc ::wellsizer::xschem::rcfile {} {
     return $rc
 }
 
-# Netlist a schematic as a subcircuit: returns the SPICE file's path
-proc ::wellsizer::xschem::netlist {schematic folder} {
+# Netlist a cell as a subcircuit, or a testbench as a whole deck: returns
+# the SPICE file's path
+proc ::wellsizer::xschem::netlist {schematic folder {testbench 0}} {
     set rc [ready]
     # xschem exits without a netlist when HOME has no .xschem folder
     if {[info exists ::env(HOME)]} {
@@ -130,7 +131,7 @@ proc ::wellsizer::xschem::netlist {schematic folder} {
     cd $folder
     try {
         exec env PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $rc \
-            --tcl {set top_is_subckt 1; set undo_type memory} -o [pwd] -N $name [file normalize [file join $here $schematic]] 2>@1
+            --tcl "set top_is_subckt [expr {!$testbench}]; set undo_type memory" -o [pwd] -N $name [file normalize [file join $here $schematic]] 2>@1
     } on error message {
         fail "netlisting $schematic failed: $message"
     } finally {

@@ -1,7 +1,7 @@
 # Shared by the test files: the library, the core's recipe and a few helpers
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach name {design work limits spice devices inductor xschem sizes budget} {
+foreach name {design work limits spice devices inductor xschem sizes budget waveform pulse} {
     source [file join $root wellsizer lib $name.tcl]
 }
 source [file join $root blocks pulsegen pulsegen_core.tcl]

@@ -61,6 +61,30 @@ test inductor-2.3 {resistance rises with temperature at the aluminium coefficien
     format %.3f [expr {$hot / $cold}]
 } -result [format %.3f [expr {(1 + 3.53e-3 * 58) / (1 - 3.53e-3 * 67)}]]
 
+# Leads and underpass on TopMetal1 with TopVia2 arrays, worked out for the
+# second core's spiral: two 45.1 um leads and a 24.37 um underpass at 6 um
+# width are 19.09 squares of 18 mohm with a skin factor of 2.02 at 6 GHz,
+# and four arrays of nine vias at 1.1 ohm each add 0.489 ohm
+test inductor-2.4 {leads, underpass and vias against the worked value} -body {
+    set loss [wellsizer::inductor::resistance 2 6e-6 2.1e-6 140e-6 6e9]
+    format %.3f [dict get $loss lead_resistance]
+} -result 1.184
+
+test inductor-2.5 {the via arrays follow the PCell's count at a wider track} -body {
+    dict get [wellsizer::inductor::leads 2 10e-6 2.1e-6] vias_per_array
+} -result 25
+
+test inductor-2.6 {the series resistance is the turns' and the leads' together} -body {
+    set loss [wellsizer::inductor::resistance 2 6e-6 2.1e-6 140e-6 6e9]
+    expr {[ratio [dict get $loss resistance] [expr {[dict get $loss turns_resistance] + [dict get $loss lead_resistance]}]] < 1e-9}
+} -result 1
+
+test inductor-2.7 {the leads scale with temperature as the turns do} -body {
+    set cold [dict get [wellsizer::inductor::resistance 2 6e-6 2.1e-6 140e-6 6e9 -40] lead_resistance]
+    set hot [dict get [wellsizer::inductor::resistance 2 6e-6 2.1e-6 140e-6 6e9 85] lead_resistance]
+    format %.3f [expr {$hot / $cold}]
+} -result [format %.3f [expr {(1 + 3.53e-3 * 58) / (1 - 3.53e-3 * 67)}]]
+
 test inductor-3.1 {subcircuit keeps the differential inductance} -body {
     set model [wellsizer::inductor::model 2 6e-6 2.1e-6 80e-6 6e9]
     set text [wellsizer::inductor::subcircuit $model {wellsizer views pulsegen} {turns 2 width 6u space 2.1u diameter 80u frequency 6e9}]

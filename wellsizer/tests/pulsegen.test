@@ -189,7 +189,9 @@ print settle
 } -match glob -result {1 *}
 
 # Critical current: just above it the tank grows, just below it dies out,
-# at every corner (design-review finding 1)
+# at every corner (design-review finding 1). At 5 % above it the tank reaches
+# its held amplitude within 10 ns, so the early envelope is read just after
+# the kick.
 
 proc envelope_deck {corner current} {
     bench $corner "ITAIL TAIL 0 dc $current
@@ -199,7 +201,7 @@ set num_threads=1
 option interp
 tran 2p 30n
 let tank = v(cp) - v(cn)
-meas tran early pp tank from=5n to=6n
+meas tran early pp tank from=1n to=2n
 meas tran late pp tank from=28n to=29n
 print early late
 .endc"
@@ -254,15 +256,29 @@ test pulsegen-4.1 {a peak just below twice the hot critical current is refused a
     list $status $written [regexp {missed, nothing written: peak spike current} $output]
 } -result {1 0 1}
 
-test pulsegen-4.2 {a peak just above twice the hot critical current is accepted} -body {
+# The peak is also the stand-in spike's I0, so a peak this low passes its own
+# budget and is then refused by the pulse budgets
+test pulsegen-4.2 {a peak just above twice the hot critical current passes that budget} -body {
     set hot [dict get [wellsizer::limits::hot $limits] name]
     lassign [size_with_peak high [expr {1.01 * 2.0 * [dict get [fresh] critical_$hot]}]] status written output
-    list $status $written
-} -result {0 1}
+    list [regexp {peak spike current against twice the critical current at \S+ +\S+ mA +>= +\S+ mA +1\.0%} $output] \
+        [regexp {missed, nothing written: least vpp} $output] [regexp {missed, nothing written: peak spike} $output] \
+        $status $written
+} -result {1 1 0 1 0}
+
+# The study's coil, whose vpp falls under the amplitude row at the window's
+# low corner once the inductor's leads are counted
+test pulsegen-4.3 {a design whose pulse misses a row in the window is refused and nothing is written} -body {
+    set design [variant $design_file [file join $work small_coil.tcl] {^set inductor_diameter .*$} {set inductor_diameter 140.0e-6}]
+    set out [file join $work small_coil]
+    lassign [wellsizer size pulsegen -design $design -out $out -work [file join $work small_coil runs]] status output
+    list $status [file exists [file join $out pulsegen_core.sizes]] \
+        [regexp {the pulse rows miss in the spike path's window, nothing written: slow_hot_low, I0 x0.8, I0 t0/VT x0.8 misses amplitude} $output]
+} -result {1 0 1}
 
 # Two runs that share a work folder
 
-# The second run starts, with another quench share, once the first says it
+# The second run starts, with a larger coil, once the first says it
 # has begun its critical-current search; the first must still give the fresh
 # sizes
 test pulsegen-5.1 {a run that shares its work folder with another gives the same sizes as one alone} -body {
@@ -274,7 +290,7 @@ test pulsegen-5.1 {a run that shares its work folder with another gives the same
     while {!$started && [gets $first line] >= 0} {
         set started [string match {*searching the critical current*} $line]
     }
-    set other [variant $design_file [file join $work other.tcl] {^set quench_share .*$} {set quench_share 0.6}]
+    set other [variant $design_file [file join $work other.tcl] {^set inductor_diameter .*$} {set inductor_diameter 180.0e-6}]
     set second [open |[concat $tool -out [file join $work shared_second] -design $other {2>@1}] r]
     set results {}
     foreach channel [list $first $second] {
@@ -284,6 +300,62 @@ test pulsegen-5.1 {a run that shares its work folder with another gives the same
     set same [expr {[read_text [file join $work shared_first pulsegen_core.sizes]] eq [read_text $sizes_file]}]
     list $started {*}$results $same
 } -result {1 0 0 1}
+
+# Pulse figures against ngspice's own reading of the same run
+
+# The typical run at nominal t0 read again: vpp from meas, and the envelope
+# as the root mean square over half a carrier period, which the cos^2 ripple
+# averages out exactly; its half-maximum crossings are taken sample by sample
+proc second_reading {deck} {
+    set text [read_text $deck]
+    set reading {meas tran vmax max vd
+meas tran vmin min vd
+let vpp = vmax - vmin
+let power = vd * vd
+let energy = integ(power)
+let span = 83
+let count = length(energy)
+let mean = (energy[span, count - 1] - energy[0, count - 1 - span]) / (span * 1e-12)
+let envelope = sqrt(2 * mean)
+let top = vecmax(envelope)
+let k = 0
+while envelope[k] < top / 2
+  let k = k + 1
+end
+let first = k
+let k = length(envelope) - 1
+while envelope[k] < top / 2
+  let k = k - 1
+end
+let width = (k - first) * 1e-12
+print vpp width
+}
+    if {![regsub {(\nlet samples = length\(vd\)\n)} $text "\\1$reading" text]} {
+        error "$deck has no `let samples` line to follow"
+    }
+    set folder [file join $::work second_reading]
+    file delete -force $folder
+    return [wellsizer::spice::values [wellsizer::spice::run $folder $text] {vpp width} "second reading"]
+}
+
+proc typical_run {} {
+    fresh
+    set found [glob -nocomplain [file join $::fresh runs pulsegen_core-*.run pulse typical *-t0]]
+    foreach folder [lsort $found] {
+        if {[regexp {t0_scale=1(?:\.0)?$} [lindex [regexp -all -inline -line {^\.param i0_scale.*$} [read_text [file join $folder deck.sp]]] 0]]} {
+            return $folder
+        }
+    }
+    error "no typical run at nominal t0 under [file join $::fresh runs]"
+}
+
+test pulsegen-7.1 {vpp and FWHM of the typical run against meas and the RMS envelope of the same deck} -body {
+    set folder [typical_run]
+    set figures [wellsizer::pulse::measure [file join $folder pulse.txt]]
+    set second [second_reading [file join $folder deck.sp]]
+    list [expr {[ratio [dict get $figures vpp_mv] [expr {[dict get $second vpp] * 1e3}]] < 0.005}] \
+        [expr {[ratio [dict get $figures fwhm_ns] [expr {[dict get $second width] * 1e9}]] < 0.10}]
+} -result {1 1}
 
 # Refusals before any simulation
 

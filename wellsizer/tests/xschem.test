@@ -4,7 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach name {sizes xschem} {
+foreach name {design sizes xschem} {
     source [file join $root wellsizer lib $name.tcl]
 }
 
@@ -12,6 +12,7 @@ set cases [file join $root tests cases xschem]
 set template [file join $root blocks pulsegen pulsegen_core_template.sch]
 set sizes_file [file join $root blocks pulsegen pulsegen_core.sizes]
 set reference [file join $root tests cases pulsegen pulsegen_core_e8b376f.spice]
+set reference_sizes [file join $root tests cases pulsegen pulsegen_core_e8b376f.sizes]
 set work [file join $root build tests xschem]
 file mkdir $work
 
@@ -126,9 +127,11 @@ proc ::xschemtest::differences {expected actual} {
     return $found
 }
 
-proc ::xschemtest::filled {} {
-    set sizes [wellsizer::sizes::read $::sizes_file]
-    return [wellsizer::xschem::fill $::template $sizes "wellsizer test" $::sizes_file]
+proc ::xschemtest::filled {{path ""}} {
+    if {$path eq ""} {
+        set path $::sizes_file
+    }
+    return [wellsizer::xschem::fill $::template [wellsizer::sizes::read $path] "wellsizer test" $path]
 }
 
 # The drawn core against the netlist of e8b376f
@@ -141,10 +144,10 @@ test xschem-1.2 {no placeholder is left} -body {
     regexp {@\\?\{} [::xschemtest::filled]
 } -result 0
 
-test xschem-1.3 {netlist of the drawing matches e8b376f} -body {
+test xschem-1.3 {netlist of the drawing, filled with e8b376f's sizes, matches e8b376f} -body {
     set schematic [file join $work pulsegen_core.sch]
     set channel [open $schematic w]
-    puts -nonewline $channel [::xschemtest::filled]
+    puts -nonewline $channel [::xschemtest::filled $reference_sizes]
     close $channel
     set netlist [wellsizer::xschem::netlist $schematic $work]
     ::xschemtest::differences [::xschemtest::parse [::xschemtest::read_text $reference]] \
