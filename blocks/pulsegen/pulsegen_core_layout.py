@@ -68,6 +68,8 @@ with open(kit_file()) as file:
 kit.update(inductor_limits())
 grid = float(kit["grid"])
 slack = grid * 1e-9
+top_width, top_space = float(kit["TM1_a"]), float(kit["TM1_b"])
+mim_space = float(kit["Mim_e"])
 
 RANGES = [
     (["quench_w", "base_res_w"], "rppd_minW", "rppd_maxW"),
@@ -254,6 +256,33 @@ AXIS = 0.85
 ROW = 1.2
 
 
+def join_trunk(capacitor, always=False):
+    """TopMetal1 from the CP trunk into a capacitor of its own net beside it; the fill, or None.
+
+    A trunk closer to the top plate than the TopMetal1 space breaks TM1.b, and may sit within
+    the MIM.e space of the MIM as well, so that gap is filled over the MIM's height and into
+    the middle of the plate. A wider gap is left open unless the capacitor has no other way
+    to the trunk.
+    """
+    mim, plate = extent(capacitor, "MIM"), extent(capacitor, "TopMetal1")
+    if plate.right < lead_a.left:
+        gap, span = lead_a.left - plate.right, (plate.center().x, lead_a.right)
+        abutting = abs(mim.right - lead_a.left) < layout.dbu / 2
+    elif plate.left > lead_a.right:
+        gap, span = plate.left - lead_a.right, (lead_a.left, plate.center().x)
+        abutting = abs(mim.left - lead_a.right) < layout.dbu / 2
+    else:
+        return None
+    if not (always or gap < top_space):
+        return None
+    # A trunk edge in line with the MIM's edge meets its corners, which MIM.e
+    # takes as a space of 0, so the fill then runs past the corners.
+    reach = mim_space if abutting else 0.0
+    box = pya.DBox(span[0], min(mim.bottom, plate.bottom) - reach, span[1], max(mim.top, plate.top) + reach)
+    both(rect, "TopMetal1", box.left, box.bottom, box.right, box.top)
+    return box
+
+
 def crossed_pair(left, top_metal):
     """The bottom plates of a mirrored capacitor pair change sides across the axis.
 
@@ -266,8 +295,10 @@ def crossed_pair(left, top_metal):
     rect("Metal5", plate.right, upper[0], reach, upper[1])
     rect("Metal5", -plate.right, lower[0], -reach, lower[1])
     if top_metal:
-        rect("TopMetal1", AXIS, upper[0], PAIR + 1.0, upper[1])
-        rect("TopMetal1", -AXIS, lower[0], -PAIR - 1.0, lower[1])
+        # small plates give bands under the TopMetal1 width
+        tab = max(band, top_width)
+        rect("TopMetal1", AXIS, upper[1] - tab, PAIR + 1.0, upper[1])
+        rect("TopMetal1", -AXIS, lower[0], -PAIR - 1.0, lower[0] + tab)
         cuts("Metal5", AXIS, upper[0], reach, upper[1])
         cuts("Metal5", -AXIS, lower[0], -reach, lower[1])
     return upper, lower
@@ -287,14 +318,21 @@ c2 = twin(c1)
 crossed_pair(c1, True)
 c1_mim = extent(c1, "MIM")
 
-c5 = capacitor("tap_series_cap", c1_mim.left - 2.4, tank_top)
+# C5 moves out when small tank and tap capacitors would bring the OUTP
+# landing within the TopMetal1 space of the CP trunk.
+c5_right = min(c1_mim.left - 2.4, lead_a.left - top_space + MIM_CLEAR + microns("tap_series_cap_w"))
+c5 = capacitor("tap_series_cap", c5_right, tank_top)
 c5_mim, c5_plate = extent(c5, "MIM"), extent(c5, "Metal5")
 landing = (c5_mim.left - MIM_CLEAR - 2.2, c5_mim.left - MIM_CLEAR)
 c7 = capacitor("tap_shunt_cap", landing[0] - 1.4, tank_top)
 c6, c8 = twin(c5), twin(c7)
 c7_mim, c7_plate = extent(c7, "MIM"), extent(c7, "Metal5")
 
-overlap = (max(c1_mim.bottom, c5_mim.bottom) + 0.5, tank_top - 0.5)
+# The cmim PCell insets its top plate by up to 0.57 um depending on the
+# side, so the bar takes its height from both plates. A bar end that stands
+# proud of a plate leaves a notch against the trunk.
+c1_top_plate, c5_top_plate = extent(c1, "TopMetal1"), extent(c5, "TopMetal1")
+overlap = (max(c1_top_plate.bottom, c5_top_plate.bottom), min(c1_top_plate.top, c5_top_plate.top))
 both(rect, "TopMetal1", c5_mim.right - 1.0, overlap[0], c1_mim.left + 1.0, overlap[1])
 both(rect, "Metal5", landing[0], c5_plate.bottom, c5_plate.left, c5_plate.top)
 both(rect, "TopMetal1", landing[0], c5_mim.bottom, landing[1], c5_mim.top)
@@ -304,7 +342,9 @@ overlap = (max(c5_mim.bottom, c7_top_plate.bottom), min(c5_mim.top, c7_top_plate
 both(rect, "TopMetal1", c7_top_plate.right - 1.0, overlap[0], landing[1], overlap[1])
 label("TopMetal1", "OUTP", sum(landing) / 2, (c5_mim.bottom + c5_mim.top) / 2)
 label("TopMetal1", "OUTN", -sum(landing) / 2, (c5_mim.bottom + c5_mim.top) / 2)
-tank_bottom = min(c1_mim.bottom, c5_mim.bottom, c7_mim.bottom) - 0.6
+# a join can reach below the MIMs
+joins = [box for box in (join_trunk(c5), join_trunk(c1)) if box]
+tank_bottom = min([c1_mim.bottom, c5_mim.bottom, c7_mim.bottom] + [box.bottom for box in joins]) - 0.6
 
 # quench resistor across the axis
 r1 = resistor("quench", rotation=90)
@@ -391,6 +431,7 @@ both_stack("Metal1", "Metal5", strap[0], c7_plate.bottom, strap[1], c7_plate.top
 
 # trunks from the inductor leads down to the cross capacitors
 both(rect, "TopMetal1", lead_a.left, lead_a.bottom, lead_a.right, c3_mim.bottom + 1.0)
+join_trunk(c3, always=True)
 
 # tail, bias and supply leave at the bottom edge
 bottom = bottom_rail[0] - 1.0

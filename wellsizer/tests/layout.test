@@ -1,4 +1,4 @@
-# The layout script refuses a sizes file it cannot read whole, or sizes the kit cannot draw
+# The layout script: sizes it refuses, and clean TopMetal1 from sizes it draws
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -7,12 +7,27 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 set work [file join $root build tests layout]
 file mkdir $work
 
+set kit_path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+
+# The kit's PCell library writes its modules to the temporary folder as it
+# loads, so KLayout runs started at the same time can break each other there.
+# Our runs keep to their own folder.
 proc draw {sizes} {
     set out [file join $::work out.gds]
     file delete $out
-    set status [catch {exec env KLAYOUT_PATH=[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] \
+    set status [catch {exec env KLAYOUT_PATH=$::kit_path TMPDIR=$::work \
         klayout -zz -r [file join $::root blocks pulsegen pulsegen_core_layout.py] -rd sizes=$sizes -rd out=$out 2>@1} output]
     return [list $status [file exists $out] $output]
+}
+
+# TopMetal1 breaches of a fresh drawing, empty when it is clean
+proc top_metal {sizes} {
+    lassign [draw $sizes] status written output
+    if {$status || !$written} {
+        return "not drawn: $output"
+    }
+    exec env KLAYOUT_PATH=$::kit_path $::env(PYTHON_EXE) [file join $::root tests cases layout top_metal.py] \
+        [file join $::work out.gds]
 }
 
 # the committed sizes with some values changed
@@ -31,6 +46,17 @@ proc sizes_variant {name args} {
     puts -nonewline $channel $text
     close $channel
     return $path
+}
+
+# a value of the committed sizes
+proc committed {key} {
+    set channel [open [file join $::root blocks pulsegen pulsegen_core.sizes]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^$key (\\S+)\$" $text -> value]} {
+        error "pulsegen_core.sizes has no $key"
+    }
+    return $value
 }
 
 # a limit from the kit's sg13g2_tech.json, in metres, or the grid in um
@@ -75,9 +101,9 @@ test layout-2.4 {a quench resistor at the kit's minimum length is drawn} -body {
     lrange [draw [sizes_variant quench_l_minimum quench_l [format %.10g [kit rppd_minL]]]] 0 1
 } -result {0 1}
 
-test layout-2.5 {a pair Nx that is not a whole number is refused} -body {
-    draw [sizes_variant pair_nx_fraction pair_nx 7.5]
-} -match glob -result {1 0 *pair_nx 7.5 is not a whole number*}
+test layout-2.5 {a pair Nx half an emitter over the committed one is refused} -body {
+    draw [sizes_variant pair_nx_fraction pair_nx [expr {[committed pair_nx] + 0.5}]]
+} -match glob -result [list 1 0 "*pair_nx [expr {[committed pair_nx] + 0.5}] is not a whole number*"]
 
 # One run names every size past a limit, so these share it.
 test layout-2.6 {sizes just past the kit's other limits are each refused} -body {
@@ -107,12 +133,42 @@ test layout-2.7 {an inductor diameter just under the kit's least for 6 um, 2.1 u
     draw [sizes_variant diameter_under inductor_diameter 5.881e-05]
 } -match glob -result {1 0 *inductor_diameter 5.881e-05 is below the 58.82 um that the kit's inductor3 draws at least*}
 
+# Half a 0.01 um step over the committed diameter stays on the kit's 0.005 um grid.
 test layout-2.8 {an inductor diameter off the inductor's 0.01 um grid is refused} -body {
-    draw [sizes_variant diameter_grid inductor_diameter 8.0005e-05]
-} -match glob -result {1 0 *inductor_diameter 8.0005e-05 is off the 0.01 um grid*}
+    set diameter [format %.10g [expr {[committed inductor_diameter] + 5e-9}]]
+    draw [sizes_variant diameter_grid inductor_diameter $diameter]
+} -match glob -result [list 1 0 "*inductor_diameter [format %g [expr {[committed inductor_diameter] + 5e-9}]] is off the 0.01 um grid*"]
 
 test layout-2.9 {an inductor at the kit's least diameter is drawn} -body {
     lrange [draw [sizes_variant diameter_least inductor_diameter 5.882e-05]] 0 1
 } -result {0 1}
+
+# TopMetal1 around the CP and CN trunks
+
+test layout-3.1 {the committed sizes draw clean TopMetal1} -body {
+    top_metal [file join $::root blocks pulsegen pulsegen_core.sizes]
+} -result {}
+
+test layout-3.2 {a 140 um inductor with 10 um tank capacitors draws clean TopMetal1} -body {
+    top_metal [sizes_variant diameter_140 inductor_diameter 0.00014 tank_cap_w 1e-05 tank_cap_l 1e-05]
+} -result {}
+
+# C5's MIM then ends exactly on the trunk's edge, and the trunk passes 0.26 um
+# from its top plate.
+test layout-3.3 {5 um tank capacitors draw clean TopMetal1} -body {
+    top_metal [sizes_variant tank_5 tank_cap_w 5e-06 tank_cap_l 5e-06]
+} -result {}
+
+# The bands where the tank plates cross the axis are then 1.29 um high, under
+# the TopMetal1 width.
+test layout-3.4 {4.5 um tank capacitors draw clean TopMetal1} -body {
+    top_metal [sizes_variant tank_4_5 tank_cap_w 4.5e-06 tank_cap_l 4.5e-06]
+} -result {}
+
+# The trunks are 15 um wide, so C5 and its OUTP landing must move out past them.
+test layout-3.5 {a 15 um inductor trace with small tank and tap capacitors keeps OUTP off CP} -body {
+    top_metal [sizes_variant wide_trace inductor_width 1.5e-05 tank_cap_w 5.5e-06 tank_cap_l 5.5e-06 \
+        tap_series_cap_w 4e-06 tap_series_cap_l 4e-06]
+} -result {}
 
 cleanupTests
