@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the pulse generator was worked through twice before the parts it concerns were built. The first review ran short ngspice cases on the kit's models, and its findings were folded into the plan before any design work. The second review was a reading of the plan and the specification, with nothing simulated. Each finding is a row below, with the run or test that covers it in this project. A finding whose part is not built yet names the row of ``signoff/pending`` that holds it open.
+The plan of the pulse generator was worked through twice before the parts it concerns were built. The first review ran short ngspice cases on the kit's models, and its findings were folded into the plan before any design work. The second review was a reading of the plan and the specification, with nothing simulated. The first core, as it landed, was then tried as a new user would try it. When the plan moved to a second core, a fresh review of the revised plan gave findings 8 to 12, and building the second core turned up five more cases of its own. Each finding is a row below, with the run or test that covers it in this project. A finding whose part is not built yet, or whose case still fails, names the row of ``signoff/pending`` that holds it open.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - The critical current 4 VT / (k Rp) ignores the npn13G2's emitter and base resistance. On a 30 ohm tank the kit's models need about 7 mA to oscillate, and the planned 8 mA spike gave far less than the 200 mV amplitude row.
      - blocks the amplitude row
      - The load is coupled through a capacitive tap that steps 50 ohm up four times. wellsizer finds the critical current by constant-tail transients at every corner and refuses a planned peak below twice the hot corner's critical current.
-     - ``pulsegen-4.1`` and ``pulsegen-4.2`` (transients 5 % above and below the reported critical current), ``pulsegen-5.1`` and ``pulsegen-5.2`` (peak just below and just above twice the hot critical current); the amplitude row is pending (``pulsegen:spec:amplitude``)
+     - ``pulsegen-3.1`` and ``pulsegen-3.2`` (transients 5 % above and below the reported critical current), ``pulsegen-4.1`` and ``pulsegen-4.2`` (peak just below and just above twice the hot critical current). The core's amplitude row ``core_amplitude`` holds in the signoff run on the stand-in spike, and the specification's row is pending (``pulsegen:spec:amplitude``).
    * - 2
      - The power table counted the spike as a 0.3 ns rectangle, where the hyperbolic spike carries I0 t0 ln(1 + T/t0), 4.4 to 10 pC per pulse.
      - power margin and LDO load range
@@ -33,8 +33,8 @@ First review
    * - 4
      - Tripling the quench resistor moved the FWHM from 0.28 to 0.37 ns with the direct-drive tank, which the 0.5 ns row cannot catch.
      - the fault entry fails
-     - With the tap, the quench resistor is the largest loss across the tank. wellsizer checks this as a budget at every sizing run (7.46 mS against the inductor's 4.65 mS in the run of ``make`` recorded in ``design.rst``).
-     - the budget in ``wellsizer size pulsegen``; the fault is not built yet (``wellsizer:fault:quench_tripled``)
+     - With the tap, the quench resistor is the largest loss across the tank. wellsizer checks this as a budget at every sizing run (11.29 mS against the load's 2.5 mS in the sizing run at commit 204fbdf).
+     - the budget in ``wellsizer size pulsegen``. The core's fault is built and still not caught (below, "Found while building the second core", case 2, and ``pulsegen:faults:quench_tripled``), and the generator's is not built yet (``wellsizer:fault:quench_generator``).
    * - 5
      - .noise at the critical current sees a lossless tank and returns nan.
      - the noise step breaks
@@ -44,7 +44,7 @@ First review
      - The base network's time constant left out the coupling capacitor, so only part of the 30 mV offset remains at the clock edge.
      - polarity margin
      - 1 kohm base resistors, and the time constant counts the coupling capacitor and the base's own capacitance. wellsizer checks settling to 98 % within half a clock period as a budget.
-     - the budget in ``wellsizer size pulsegen`` (1.08 ns against 2.5 ns); the polarity row is pending (``pulsegen:spec:polarity``)
+     - the budget in ``wellsizer size pulsegen`` (1.215 ns against 2.5 ns in the sizing run at commit 204fbdf). The polarity row is pending (``pulsegen:spec:polarity``).
    * - 7
      - 52 transient runs at 2 minutes each fill the CI hour on two cores.
      - CI time-out
@@ -54,7 +54,7 @@ First review
 Second review
 -------------
 
-Every case below holds for the plan as written. Each concerns a part that is not built yet, so none was simulated here. The rule each one sets is written into the description of the part (``design.rst``, section "Rules for the parts still to come"), and the case stays on the pending list until the part is built and the case is run.
+Every case below holds for the plan as written. Each concerns a part that is not built yet, so none was simulated here. The rule each one sets is written into the design description ("Pulse generator: the oscillator core", section "Rules for the parts still to come"), and the case stays on the pending list until the part is built and the case is run.
 
 .. list-table::
    :header-rows: 1
@@ -145,3 +145,83 @@ The first core, as it landed, was tried as a new user would try it. Every case b
      - a broken test reads as a pass
      - all.tcl counts such a file as a failure and fails the run.
      - ``runner-1.1`` to ``runner-1.4``
+
+Review of the second core
+-------------------------
+
+After the first core missed the pulse rows with the planned spike, the plan moved to a second core (a larger coil, a larger quench share, Nx 8 and a stronger spike). The revised plan was given, with the requirements alone, to one fresh reviewer, who worked cases through it on paper and with short runs on a stand-in core built from the plan's numbers. The findings keep the plan's review's numbers 8 to 12, and the figures in the failing cases are that review's. Each row was compared with the code as committed. Finding 9 concerns the LDO and stays open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 8
+     - The spike network's node capacitance is fixed, so I0 t0 = C VT grows with absolute temperature, and with I0 held t0 runs from about 74 ps at -40 C to 113 ps at 85 C. Budgets set on one nominal shape would hold the core to a spike that no real spike path gives at hot or cold, and a check of the spike path against that shape would stop every real one.
+     - margins set on an unreachable spike
+     - The stand-in spike of the core's pulse testbench takes its t0 from the corner's absolute temperature with I0 held (``tau`` and ``ptat`` in the testbench's NGSPICE block), and the pulse budgets take the worst of t0 at 0.95, 1 and 1.05 of nominal at every corner. The core is also run at the four corners of the spike path's window, with I0 and I0 t0 / VT each 20 % high or low, and every pulse row must hold there. The spike path's own check on a fixed-capacitance spike fitted at -40 C and 85 C comes with the spike path.
+     - the pulse runs of ``wellsizer size pulsegen``, with ``pulse_budgets-1.1`` to ``pulse_budgets-5.14`` on synthetic run records and ``pulsegen-4.3`` through the whole command. The spike path's check is pending (``wellsizer:cell:spike_path``).
+   * - 9
+     - Starting the clock steps the load on VREG from about 0.07 mA to 1.65 mA, and 200 pF of decoupling loses about 40 mV a clock period until a capless loop answers, so VREG leaves its 3 % band. No bench sees it, because the benches start near the operating point.
+     - VREG leaves its band, pulses are lost
+     - A clock start and stop testbench for the LDO, with VREG's lowest and highest value as rows at every corner and at 100 and 250 pF. The LDO's topology is chosen against it.
+     - not built yet (``wellsizer:cell:ldo``, ``wellsizer:review:clock_step``)
+   * - 10
+     - A quench budget written as the faulted FWHM against a fixed bound sits inside the 20 to 50 ps steps that the envelope's ripple makes between neighbouring designs, so a model update could stop CI.
+     - CI stops on a step of the measurement
+     - The quench authority is the ratio of the FWHM with the quench resistor tripled to the nominal FWHM at the same t0, at least 1.3 at every corner, taken at the worst of t0 within 5 % either side.
+     - ``pulse_budgets-4.1`` to ``pulse_budgets-4.6`` (1.29 refused and 1.31 accepted at several corners and t0), ``pulse_budgets-4.7`` to ``pulse_budgets-4.9`` (the ratio is taken at the same t0, and missing runs stop the budgets), and the budget in ``wellsizer size pulsegen``
+   * - 11
+     - Pulse rows measured on the core with an ideal spike would be recorded as the generator's, so a later miss by the real spike path would read as a regression and another circuit's figure would be claimed for the generator.
+     - a false claim of a met row
+     - The core has its own testbench (``core_pulse``) and rows (``core_centre_frequency``, ``core_bandwidth_10db``, ``core_envelope_fwhm``, ``core_amplitude``, cell ``pulsegen_core``) with the specification's limits. The specification's pulse rows stay pending until the generator is driven from CLK, and the core's quench fault is judged on the core's own FWHM row.
+     - the signoff run at commit 1f75734, where the core's four rows hold on the extracted netlist and the specification's pulse rows are pending (``pulsegen:spec:centre_frequency`` and the three beside it)
+   * - 12
+     - Stale numbers in the plan, namely the fall of the critical current with the larger coil, the base capacitance, the share of the pulse charge drawn in the first half nanosecond and the charge per spike at 40 % and 60 % duty.
+     - low
+     - Corrected in the plan. Nothing in the project reads them, and the critical currents in the design description come from the sizing run.
+     - none
+
+Found while building the second core
+------------------------------------
+
+Each case below failed on the way to the committed second core. The first two concern the design, the others the measurement, the layout and a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - The plan's point (140 um coil, share 0.70) came from an inductor model that counted the turns alone. The PCell's TopMetal1 leads, its underpass and four TopVia2 arrays of nine vias add 1.18 ohm, which takes Q at 140 um from 9.7 to 7.9 in the model. The sizing run then gave 196.5 mV at slow_hot_low at the window's low corner (I0 and I0 t0 / VT both 20 % low), under the amplitude row's 200 mV.
+     - blocks the amplitude row at the edge of the spike path's window
+     - The model counts the leads, underpass and vias from the kit's typical figures (TopMetal1 18 mohm per square and 2 um thick, 1.1 ohm per TopVia2). The coil grows to 160 um (1.565 nH, Q 8.41), whose least vpp across the window is 263.9 mV.
+     - ``inductor-2.4`` to ``inductor-2.7``, ``pulsegen-4.3`` (the 140 um coil refused by the window)
+   * - 2
+     - With the quench resistor tripled (88.6 to 265.8 ohm) and the core redrawn and extracted, the FWHM is 0.368, 0.392 and 0.344 ns at typical, slow_hot_low and fast_cold_high, under the 0.5 ns of ``core_envelope_fwhm``, so the ``[[fault]]`` entry ``quench_tripled`` is not caught. The fault still lengthens the extracted pulse 1.59 to 1.63 times.
+     - a fault entry fails
+     - None. At 160 um the shares 0.65 and 0.60 are refused by the quench-authority budget. At 140 um they lengthen the nominal pulse to 0.34 and 0.35 ns and keep only 19.5 % and 13.1 % on FWHM, and the faulted FWHM on the schematic still reads 0.489 and 0.499 ns. A design is never made weaker so that a fault gets caught, so the miss is listed.
+     - the signoff run at commit 1f75734 (faults open), held open by ``pulsegen:faults:quench_tripled``
+   * - 3
+     - The analytic envelope droops toward a cut, so a pulse cut at the window's start on a zero of its carrier passed the measurement's end checks, and its figures were taken from a part of the pulse.
+     - a cut pulse measured as whole
+     - The pulse testbench opens its window 100 ps before the clock edge, and the measurement refuses a sample at half the envelope's maximum or more within half a carrier period of the start (two carrier periods at the end).
+     - ``pulse-7.13`` (a pulse cut at the start on a zero of its carrier is refused), ``pulse-7.14`` (a pulse starting 80 ps into the window passes)
+   * - 4
+     - The layout's TopMetal1 bar between C5 and C1 stood proud of the smaller tank MIM's top plate and made a 0.29 um notch against the CP trunk, which the sign-off command's DRC refused (TM1.b).
+     - DRC fails
+     - The layout script takes the bar's height from both top plates, joins a trunk to a capacitor of its own net where the gap is under the TopMetal1 space, and moves C5 out when small tank and tap capacitors would bring the OUTP landing too close to the trunk.
+     - ``layout-3.1`` to ``layout-3.5`` (TopMetal1 width and space on five sets of sizes), and the signoff run's DRC at commit 1f75734
+   * - 5
+     - The critical-current test read its early envelope at 5 to 6 ns. The second core's faster tank had already reached its held amplitude there at 5 % above the critical current, so the test could not see the growth it checks.
+     - a correct core fails its test
+     - The test reads the early envelope at 1 to 2 ns, just after the kick.
+     - ``pulsegen-3.1``

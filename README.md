@@ -36,7 +36,7 @@ Only a run of `signoff run signoff/pulsegen.toml` whose last line is SIGNOFF PAS
 | `tests/cases/` | test inputs written for the project |
 | `tests/mutants/` | deliberate test bugs, each applied to a copy of the tool by `wellsizer/tests/mutants.test` |
 | `tests/faults/` | deliberate test bugs planted by the sign-off command's `[[fault]]` entries |
-| `doc/` | the design description and the design review |
+| `doc/` | the design description, the design review, and `plot_pulse.py` (numpy and matplotlib), which plots one `pulse.txt` of the pulse testbench with its envelope and spectrum (`pulsegen_core_pulse.png` is its plot of the sign-off command's typical run) |
 
 The files of the oscillator core, `pulsegen_core`:
 
