@@ -21,7 +21,7 @@ On a fresh machine of the project's kind (ngspice, xschem, KLayout, Magic, netge
 | xschem | netlisting the generated schematics with the kit's xschemrc |
 | KLayout | drawing the layout with the kit's PCells |
 | Magic | the project's own extraction of the core |
-| tclsh 8.6 and tcllib | wellsizer and its tests (tcllib's json reads the kit's PCell limits) |
+| tclsh 8.6 and tcllib | wellsizer and its tests (tcllib's json reads the kit's PCell limits, and math::fourier gives the pulse's spectrum and envelope) |
 | patch | applying the deliberate test bugs of `tests/mutants/` to a copy |
 
 Only a run of `signoff run signoff/pulsegen.toml` whose last line is SIGNOFF PASS is signed off. Every item that is not met yet is listed in `signoff/pending` with its reason, and a run with open items ends with SIGNOFF OPEN.
