@@ -368,7 +368,6 @@ proc ::pulsegen_core::pulse_runs {benches limits window folder} {
     variable window_steps
     set plan {}
     foreach corner [dict get $limits corners] {
-        set name [dict get $corner name]
         foreach scale $t0_scales {
             lappend plan [list $corner t0 1.0 1.0 $scale]
             lappend plan [list $corner quench 1.0 1.0 $scale]
@@ -385,21 +384,15 @@ proc ::pulsegen_core::pulse_runs {benches limits window folder} {
         lassign $item corner kind i0_scale ctail_scale t0_scale
         set bench [dict get $benches [expr {$kind eq "quench" ? "quench" : "nominal"}]]
         set run [file join $folder pulse [dict get $corner name] [format %02d-%s [incr number] $kind]]
-        lappend runs $number $run [bench_deck $bench $corner $i0_scale $ctail_scale $t0_scale]
+        lappend runs $run $run [bench_deck $bench $corner $i0_scale $ctail_scale $t0_scale]
     }
-    set outputs [wellsizer::spice::batch $runs]
 
     set records {}
-    set number 0
-    foreach item $plan {
+    foreach item $plan {run output} [wellsizer::spice::batch $runs] {
         lassign $item corner kind i0_scale ctail_scale t0_scale
-        incr number
-        set run [file join $folder pulse [dict get $corner name] [format %02d-%s $number $kind]]
         set where [format "the pulse run at %s (%s, I0 x%g, I0 t0/VT x%g, t0 x%g)" [dict get $corner name] \
             $kind $i0_scale $ctail_scale $t0_scale]
-        if {[regexp -line {^\s*(?:Error|ERROR).*$|wellsizer: ngspice exited.*$} [dict get $outputs $number] line]} {
-            fail "$where: $line"
-        }
+        wellsizer::spice::values $output {} $where
         if {[catch {wellsizer::pulse::measure [file join $run pulse.txt]} figures]} {
             fail "$where: $figures"
         }
@@ -531,28 +524,26 @@ proc ::pulsegen_core::pulse_report {records} {
 # bw10, the faulted FWHM at nominal t0 and the least authority
 proc ::pulsegen_core::pulse_figures {records} {
     set figures {}
-    set ratios [authority $records]
-    foreach record $records {
-        set corner [dict get $record corner]
-        set values [dict get $record figures]
-        set kind [dict get $record kind]
-        if {$kind eq "t0"} {
-            foreach {key figure sense} {vpp_mv vpp_mv min fwhm_ns fwhm_ns max} {
-                set name pulse_${key}_$corner
-                set value [dict get $values $figure]
-                if {![dict exists $figures $name] || ($sense eq "min" ? $value < [dict get $figures $name] : $value > [dict get $figures $name])} {
-                    dict set figures $name $value
-                }
+    dict for {corner found} [authority $records] {
+        set own {}
+        foreach record $records {
+            if {[dict get $record corner] eq $corner} {
+                lappend own $record
             }
-            if {[dict get $record t0_scale] == 1.0} {
-                dict set figures pulse_fc_ghz_$corner [dict get $values fc_ghz]
-                dict set figures pulse_bw10_mhz_$corner [dict get $values bw10_mhz]
-            }
-        } elseif {$kind eq "quench" && [dict get $record t0_scale] == 1.0} {
-            dict set figures pulse_quench_fwhm_ns_$corner [dict get $values fwhm_ns]
         }
-    }
-    dict for {corner found} $ratios {
+        dict set figures pulse_vpp_mv_$corner [dict get [worst $own t0 vpp_mv min] figures vpp_mv]
+        dict set figures pulse_fwhm_ns_$corner [dict get [worst $own t0 fwhm_ns max] figures fwhm_ns]
+        foreach record $own {
+            if {[dict get $record t0_scale] != 1.0} {
+                continue
+            }
+            if {[dict get $record kind] eq "t0"} {
+                dict set figures pulse_fc_ghz_$corner [dict get $record figures fc_ghz]
+                dict set figures pulse_bw10_mhz_$corner [dict get $record figures bw10_mhz]
+            } elseif {[dict get $record kind] eq "quench"} {
+                dict set figures pulse_quench_fwhm_ns_$corner [dict get $record figures fwhm_ns]
+            }
+        }
         dict set figures pulse_authority_$corner [lindex $found 0]
     }
     return $figures
@@ -590,11 +581,13 @@ proc ::pulsegen_core::size {design limits folder command} {
         dict for {name text} [views $variant_sizes $command "the sizes being made"] {
             wellsizer::work::write [file join $stage $name] $text
         }
-        dict set netlists $variant [file normalize [wellsizer::xschem::netlist [file join $stage pulsegen_core.sch] $stage]]
         dict set benches $variant [file normalize [wellsizer::xschem::netlist [file join $stage pulsegen_core_tb_pulse.sch] $stage 1]]
     }
-    set netlist [dict get $netlists nominal]
-    set model [file normalize [file join $folder nominal pulsegen_core_inductor3.lib]]
+
+    # the constant-tail runs take the nominal core alone
+    set nominal [file join $folder nominal]
+    set netlist [file normalize [wellsizer::xschem::netlist [file join $nominal pulsegen_core.sch] $nominal]]
+    set model [file normalize [file join $nominal pulsegen_core_inductor3.lib]]
     puts "pulsegen_core: searching the critical current at [llength [dict get $limits corners]] corners"
     set critical [critical $sizes $limits $netlist $model $folder]
     foreach corner [dict get $limits corners] {
