@@ -33,20 +33,25 @@ proc ::wellsizer::spice::models {} {
     return $folder
 }
 
-# The .lib lines and temperature of one corner of the limits file
-proc ::wellsizer::spice::corner_lines {corner} {
+# The .lib lines and temperature of one corner of the limits file. A seed
+# takes the kit's mismatch sections and draws that sample.
+proc ::wellsizer::spice::corner_lines {corner {seed ""}} {
     set folder [file join [models] models]
+    set end [expr {$seed eq "" ? "" : "_mismatch"}]
     set process [dict get $corner process]
     set lines {}
-    lappend lines ".lib $folder/cornerMOSlv.lib mos_$process"
+    lappend lines ".lib $folder/cornerMOSlv.lib mos_$process$end"
     foreach {key file} {hbt cornerHBT res cornerRES cap cornerCAP} {
         set section typ
         if {[dict exists $corner $key]} {
             set section [dict get $corner $key]
         }
-        lappend lines ".lib $folder/$file.lib ${key}_$section"
+        lappend lines ".lib $folder/$file.lib ${key}_$section$end"
     }
     lappend lines ".temp [dict get $corner temp]"
+    if {$seed ne ""} {
+        lappend lines ".option seed=$seed"
+    }
     return [join $lines \n]
 }
 

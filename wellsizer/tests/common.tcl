@@ -1,10 +1,11 @@
 # Shared by the test files: the library, the core's recipe and a few helpers
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach name {design work limits spice devices inductor xschem sizes budget waveform pulse} {
+foreach name {design work limits spice devices inductor xschem sizes budget waveform pulse spike} {
     source [file join $root wellsizer lib $name.tcl]
 }
 source [file join $root blocks pulsegen pulsegen_core.tcl]
+source [file join $root blocks pulsegen pulsegen_spike.tcl]
 
 set limits_file [file join $root signoff pulsegen.limits.toml]
 set design_file [file join $root blocks pulsegen design.tcl]
