@@ -41,3 +41,34 @@ set spike_window 0.2
 
 # pair imbalance from the phase control at the reference temperature (PTAT)
 set phase_offset 0.1
+
+# spike path: mirror of Nx 1 units, diode-connected input and the tail
+set spike_tail_units 32
+set spike_diode_units 4
+
+# delta-VBE cell (few diode-connected units against many with the emitter
+# resistor) and its unit current at the reference temperature
+set ptat_few_units 8
+set ptat_many_units 128
+set ptat_unit_current 12.5e-6
+
+# PTAT rail at the reference temperature, and the regulator's gain from VP
+set rail_voltage 1.0
+set rail_gain 1.3333333333
+set rail_divider_current 10e-6
+
+# node capacitance and the speed-up capacitor's share of it, first guesses
+# that the sizing calibrates at typical
+set spike_node_capacitance 7.5e-12
+set spike_speedup_share 0.13
+
+# driver on the rail (PMOS width), its chain's taper, the reset switch
+set driver_width 200e-6
+set driver_taper 3
+set switch_width 60e-6
+
+# decoupling of the rail and of the reset level, each
+set decoupling 300e-12
+
+# the LDO's band around the supply
+set supply_band 0.03

@@ -8,20 +8,23 @@ set cases [file join $root tests cases pulsegen]
 set work [file join $root build tests design]
 file mkdir $work
 
+# every choice of the block's cells, as wellsizer reads the file
+set block_choices [lsort -unique [concat $pulsegen_core::choices $pulsegen_spike::choices]]
+
 proc design {name args} {
-    wellsizer::design::read [variant $::design_file [file join $::work $name.tcl] {*}$args] $::pulsegen_core::choices
+    wellsizer::design::read [variant $::design_file [file join $::work $name.tcl] {*}$args] $::block_choices
 }
 
 test design-1.1 {the committed design file reads whole} -body {
-    dict size [wellsizer::design::read $design_file $pulsegen_core::choices]
-} -result [llength $pulsegen_core::choices]
+    dict size [wellsizer::design::read $design_file $block_choices]
+} -result [llength $block_choices]
 
 test design-1.2 {a design file without a choice is refused} -body {
     design missing {^set coupling_ratio .*$} {}
 } -returnCodes error -match glob -result {*no value for coupling_ratio*}
 
 test design-1.3 {a garbled design file is refused with its line} -body {
-    wellsizer::design::read [file join $cases design_garbled.tcl] $pulsegen_core::choices
+    wellsizer::design::read [file join $cases design_garbled.tcl] $block_choices
 } -returnCodes error -match glob -result {*design_garbled.tcl:2: inductor_turns is "\{2", not a positive number}
 
 test design-1.4 {an unknown design choice is refused} -body {
@@ -33,7 +36,7 @@ test design-1.5 {a choice that is no number is refused} -body {
 } -returnCodes error -match glob -result {*tap_ratio is "four"*}
 
 test design-1.6 {a missing design file is refused} -body {
-    wellsizer::design::read [file join $cases no_such_design.tcl] $pulsegen_core::choices
+    wellsizer::design::read [file join $cases no_such_design.tcl] $block_choices
 } -returnCodes error -match glob -result {*cannot read the design file*}
 
 test design-1.7 {an endless loop is refused at once, not run} -body {

@@ -22,8 +22,11 @@ set fresh [file join $work fresh]
 set sizes_file [file join $fresh sizes pulsegen_core.sizes]
 set model_file [file join $fresh views pulsegen_core_inductor3.lib]
 set netlist_file [file join $fresh build pulsegen_core.spice]
-lassign [wellsizer size pulsegen -out [file join $fresh sizes] -work [file join $fresh runs]] fresh_status fresh_output
+# The spike path is left to its own tests, and its committed sizes stand
+# beside the fresh core's for the views
+lassign [wellsizer size pulsegen -cells pulsegen_core -out [file join $fresh sizes] -work [file join $fresh runs]] fresh_status fresh_output
 if {!$fresh_status} {
+    file copy -force [file join $root blocks pulsegen pulsegen_spike.sizes] [file join $fresh sizes]
     lassign [wellsizer views pulsegen -sizes [file join $fresh sizes] -out [file join $fresh views] \
         -build [file join $fresh build] -work [file join $fresh runs]] fresh_status views_output
     append fresh_output \n $views_output
@@ -246,7 +249,7 @@ test pulsegen-3.2 {five percent below the critical current the oscillation dies 
 proc size_with_peak {name peak} {
     set design [variant $::design_file [file join $::work $name.tcl] {^set spike_peak_current .*$} "set spike_peak_current $peak"]
     set out [file join $::work $name]
-    lassign [wellsizer size pulsegen -design $design -out $out -work [file join $::work $name runs]] status output
+    lassign [wellsizer size pulsegen -cells pulsegen_core -design $design -out $out -work [file join $::work $name runs]] status output
     return [list $status [file exists [file join $out pulsegen_core.sizes]] $output]
 }
 
@@ -271,7 +274,7 @@ test pulsegen-4.2 {a peak just above twice the hot critical current passes that 
 test pulsegen-4.3 {a design whose pulse misses a row in the window is refused and nothing is written} -body {
     set design [variant $design_file [file join $work small_coil.tcl] {^set inductor_diameter .*$} {set inductor_diameter 140.0e-6}]
     set out [file join $work small_coil]
-    lassign [wellsizer size pulsegen -design $design -out $out -work [file join $work small_coil runs]] status output
+    lassign [wellsizer size pulsegen -cells pulsegen_core -design $design -out $out -work [file join $work small_coil runs]] status output
     list $status [file exists [file join $out pulsegen_core.sizes]] \
         [regexp {the pulse rows miss in the spike path's window, nothing written: slow_hot_low, I0 x0.8, I0 t0/VT x0.8 misses amplitude} $output]
 } -result {1 0 1}
@@ -284,7 +287,7 @@ test pulsegen-4.3 {a design whose pulse misses a row in the window is refused an
 test pulsegen-5.1 {a run that shares its work folder with another gives the same sizes as one alone} -body {
     fresh
     set shared [file join $work shared]
-    set tool [list [info nameofexecutable] [file join $root wellsizer wellsizer] size pulsegen -work $shared]
+    set tool [list [info nameofexecutable] [file join $root wellsizer wellsizer] size pulsegen -cells pulsegen_core -work $shared]
     set first [open |[concat $tool -out [file join $work shared_first] {2>@1}] r]
     set started 0
     while {!$started && [gets $first line] >= 0} {

@@ -13,6 +13,7 @@ proc sizes {name args} {
     set folder [file join $::work $name]
     file delete -force $folder
     variant $::committed_sizes [file join $folder pulsegen_core.sizes] {*}$args
+    file copy [file join $::root blocks pulsegen pulsegen_spike.sizes] $folder
     return $folder
 }
 

@@ -1,0 +1,329 @@
+# The spike path's budgets on recorded figures just either side of each
+# bound, its measurement on a simulated spike against a second calculation,
+# the PTAT rail against its hand value and the reference's start-up
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set work [file join $root build tests pulsegen_spike]
+file delete -force $work
+file mkdir $work
+set limits [wellsizer::limits::read $limits_file]
+set spike_sizes [file join $root blocks pulsegen pulsegen_spike.sizes]
+set temps {typical 27 slow_hot_low 85 fast_cold_high -40}
+
+set budget_sizes {spike_window 0.2 spike_peak_current 20e-3 spike_t0 95e-12 spike_reference_temperature 27
+    rail_voltage 1.0 clock_frequency 200e6
+    bias_current_typical 0.3e-3 bias_current_slow_hot_low 0.3e-3 bias_current_fast_cold_high 0.3e-3}
+set budget_core {critical_typical 2.665e-3 critical_slow_hot_low 3.335e-3 critical_fast_cold_high 2.013e-3}
+set budget_headroom {typical {emitter 0.38 needed 0.16} slow_hot_low {emitter 0.28 needed 0.19}
+    fast_cold_high {emitter 0.43 needed 0.12}}
+
+proc rail_target {corner} {
+    expr {1.0 * ([dict get $::temps $corner] + 273.15) / 300.15}
+}
+
+# A run that meets every budget, with some figures changed
+proc record {corner duty seed args} {
+    set temp [dict get $::temps $corner]
+    set figures [dict create i0_ma 20.0 t0_ps [expr {95.0 * ($temp + 273.15) / 300.15}] ctail_pf 73.5 \
+        fit_error 0.05 charge_pc 6.3 rest_ua 300.0 rail_v [rail_target $corner] supply_ua 1000.0 gate_high 1.55]
+    return [dict create corner $corner temp $temp duty $duty seed $seed figures [dict merge $figures $args]]
+}
+
+# Every corner of the limits file at four clocks, then 20 samples at typical
+proc passing {} {
+    set records {}
+    foreach corner {typical slow_hot_low fast_cold_high} {
+        foreach duty {0 0.4 0.5 0.6} {
+            lappend records [record $corner $duty ""]
+        }
+    }
+    for {set seed 1} {$seed <= 20} {incr seed} {
+        lappend records [record typical 0 $seed]
+    }
+    return $records
+}
+
+# The passing runs with one figure changed in the first or the last run
+# that matches a corner, a duty ("" for any) and sampled or not
+proc changed {records position corner duty sampled figure value} {
+    set indices {}
+    set index 0
+    foreach record $records {
+        if {[dict get $record corner] eq $corner && ($duty eq "" || [dict get $record duty] == $duty)
+                && ([dict get $record seed] ne "") == $sampled} {
+            lappend indices $index
+        }
+        incr index
+    }
+    set chosen [lindex $indices [expr {$position eq "first" ? 0 : "end"}]]
+    lset records $chosen [dict replace [lindex $records $chosen] figures \
+        [dict replace [dict get [lindex $records $chosen] figures] $figure $value]]
+    return $records
+}
+
+# {status message} of the budget check, its table swallowed
+proc budgets {records {headroom ""}} {
+    if {$headroom eq ""} {
+        set headroom $::budget_headroom
+    }
+    rename ::puts ::table_puts
+    proc ::puts {args} {}
+    try {
+        set status [catch {wellsizer::budget::check [pulsegen_spike::spike_budgets $::budget_sizes $records \
+            $::limits $::budget_core $headroom]} message]
+    } finally {
+        rename ::puts {}
+        rename ::table_puts ::puts
+    }
+    return [list $status $message]
+}
+
+proc verdict {records {headroom ""}} {
+    lindex [budgets $records $headroom] 0
+}
+
+# The figures of a hyperbolic spike of some I0 and t0 as the testbench
+# writes it, measured by wellsizer::spike at a temperature
+proc synthetic {name i0 t0 celsius} {
+    set folder [file join $::work $name]
+    set lines [list " time itail"]
+    for {set i 0} {$i < 5000} {incr i} {
+        set x [expr {$i - 300}]
+        if {$i < 270} {
+            set value 0.3e-3
+        } elseif {$i < 300} {
+            set value [expr {0.3e-3 + $i0 * ($i - 270) / 30.0}]
+        } elseif {$x <= 2300} {
+            set value [expr {0.3e-3 + $i0 / (1.0 + $x * 1e-12 / $t0)}]
+        } else {
+            set value 0.1e-3
+        }
+        lappend lines [format " %.8e %.8e" [expr {11e-9 + $i * 1e-12}] $value]
+    }
+    lappend lines "samples 5000"
+    write_text [file join $folder spike.txt] [join $lines \n]\n
+    write_text [file join $folder temperature.txt] "temperature $celsius\n"
+    return [wellsizer::spike::measure $folder]
+}
+
+proc thermal {celsius} {
+    expr {1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19}
+}
+
+# Spike figures of a fixed node capacitance at a corner's temperature:
+# I0 held, t0 following absolute temperature, ctail scaled
+proc fixed_capacitance {name corner scale} {
+    set celsius [dict get $::temps $corner]
+    set capacitance [expr {$scale * 20e-3 * 95e-12 / [thermal 27]}]
+    set figures [synthetic $name 20e-3 [expr {$capacitance * [thermal $celsius] / 20e-3}] $celsius]
+    return [dict filter $figures key i0_ma t0_ps ctail_pf fit_error charge_pc rest_ua]
+}
+
+# Window
+
+test pulsegen_spike-1.1 {a passing set of runs is accepted} -body {
+    budgets [passing]
+} -result {0 {}}
+
+test pulsegen_spike-1.2 {one node capacitance fitted at -40 C and 85 C holds the window though t0 moves} -body {
+    set records [passing]
+    foreach {corner name} {fast_cold_high cold slow_hot_low hot} {
+        set spike_path_fits($corner) [fixed_capacitance $name $corner 1.0]
+        foreach duty {0 0.4 0.5 0.6} {
+            foreach position {first last} {
+                foreach {key value} $spike_path_fits($corner) {
+                    set records [changed $records $position $corner $duty 0 $key $value]
+                }
+            }
+        }
+    }
+    set ratio [expr {[dict get $spike_path_fits(slow_hot_low) t0_ps] / [dict get $spike_path_fits(fast_cold_high) t0_ps]}]
+    list [verdict $records] [expr {abs($ratio / (358.15 / 233.15) - 1.0) < 0.02}] \
+        [expr {abs([dict get $spike_path_fits(slow_hot_low) ctail_pf] / [dict get $spike_path_fits(fast_cold_high) ctail_pf] - 1.0) < 0.02}]
+} -result {0 1 1}
+
+test pulsegen_spike-1.3 {a spike whose I0 t0 / VT is 21 % high at -40 C is refused, 19 % accepted} -body {
+    lmap scale {1.21 1.19} {
+        set figures [fixed_capacitance scaled_$scale fast_cold_high $scale]
+        verdict [changed [passing] last fast_cold_high 0.6 0 ctail_pf [dict get $figures ctail_pf]]
+    }
+} -result {1 0}
+
+# The window's ends for I0 and I0 t0 / VT
+set ctail_target [expr {20e-3 * 95e-12 / [thermal 27] / 1e-12}]
+set ends [list i0_ma 16.0 24.0 ctail_pf [expr {0.8 * $ctail_target}] [expr {1.2 * $ctail_target}]]
+
+test pulsegen_spike-1.4 {either figure just past either end is refused at the first and the last corner} -body {
+    set results {}
+    foreach {figure low high} $ends {
+        foreach value [list [expr {$low * 0.999}] [expr {$low * 1.001}] [expr {$high * 1.001}] [expr {$high * 0.999}]] {
+            foreach corner {typical fast_cold_high} {
+                lappend results [verdict [changed [passing] first $corner 0 0 $figure $value]]
+            }
+        }
+    }
+    set results
+} -result {1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0}
+
+test pulsegen_spike-1.5 {one sample just past either end is refused, first or last} -body {
+    set results {}
+    foreach {figure low high} $ends {
+        foreach value [list [expr {$low * 0.999}] [expr {$low * 1.001}] [expr {$high * 1.001}] [expr {$high * 0.999}]] {
+            foreach position {first last} {
+                lappend results [verdict [changed [passing] $position typical 0 1 $figure $value]]
+            }
+        }
+    }
+    set results
+} -result {1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0}
+
+# Duty
+
+test pulsegen_spike-2.1 {I0 or t0 at 40 % or 60 % duty 3.1 % off 50 % is refused, 2.9 % accepted} -body {
+    set results {}
+    foreach figure {i0_ma t0_ps} {
+        set middle [dict get [record fast_cold_high 0.5 ""] figures $figure]
+        foreach duty {0.4 0.6} {
+            foreach share {1.031 0.969 1.029 0.971} {
+                lappend results [verdict [changed [passing] first fast_cold_high $duty 0 $figure \
+                    [expr {$middle * $share}]]]
+            }
+        }
+    }
+    set results
+} -result {1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0}
+
+# Headroom, rest current, rail, gates and supply current
+
+test pulsegen_spike-3.1 {a tail with 1 mV less VCE than it needs is refused, 1 mV more accepted} -body {
+    lmap emitter {0.189 0.191} {
+        verdict [passing] [dict replace $budget_headroom slow_hot_low [dict create emitter $emitter needed 0.19]]
+    }
+} -result {1 0}
+
+test pulsegen_spike-3.2 {a rest current just above a third of the critical current is refused, first or last} -body {
+    set third [expr {2.013e-3 / 3.0 * 1e6}]
+    lmap {position share} {first 1.001 last 1.001 first 0.999 last 0.999} {
+        verdict [changed [passing] $position fast_cold_high "" 0 rest_ua [expr {$third * $share}]]
+    }
+} -result {1 1 0 0}
+
+test pulsegen_spike-3.3 {a rail 1.01 % off its target is refused either way, 0.99 % accepted} -body {
+    set target [rail_target slow_hot_low]
+    lmap share {0.9899 1.0101 0.9901 1.0099} {
+        verdict [changed [passing] last slow_hot_low "" 0 rail_v [expr {$target * $share}]]
+    }
+} -result {1 1 0 0}
+
+test pulsegen_spike-3.4 {a gate at 1.651 V is refused, 1.649 V accepted} -body {
+    lmap value {1.651 1.649} {
+        verdict [changed [passing] first typical "" 0 gate_high $value]
+    }
+} -result {1 0}
+
+test pulsegen_spike-3.5 {a supply current above the spike charge rate plus bias is refused} -body {
+    set bound [expr {(6.3e-12 * 200e6 + 0.3e-3) * 1e6}]
+    lmap share {1.001 0.999} {
+        verdict [changed [passing] last typical "" 0 supply_ua [expr {$bound * $share}]]
+    }
+} -result {1 0}
+
+test pulsegen_spike-3.6 {no sampled run or no run at a corner stops the check} -body {
+    set unsampled [lmap record [passing] {expr {[dict get $record seed] eq "" ? $record : [continue]}}]
+    set uncornered [lmap record [passing] {expr {[dict get $record corner] ne "slow_hot_low" ? $record : [continue]}}]
+    list [budgets $unsampled] [budgets $uncornered]
+} -match glob -result {{1 {pulsegen_spike: no spike runs at typical, slow_hot_low, fast_cold_high with samples}} {1 *no spike runs at slow_hot_low*}}
+
+# The committed cell in ngspice
+
+proc committed_bench {} {
+    set folder [file join $::work views]
+    if {![file exists [file join $folder pulsegen_spike_tb_spike.spice]]} {
+        set sizes [wellsizer::sizes::read $::spike_sizes]
+        dict for {name text} [pulsegen_spike::views $sizes "pulsegen_spike.test" $::spike_sizes] {
+            write_text [file join $folder $name] $text
+        }
+        wellsizer::xschem::netlist [file join $folder pulsegen_spike.sch] $folder
+        wellsizer::xschem::netlist [file join $folder pulsegen_spike_tb_spike.sch] $folder 1
+    }
+    return $folder
+}
+
+test pulsegen_spike-4.1 {the charge of a simulated spike agrees with I0 t0 ln(1 + T/t0) from its fit} -body {
+    set folder [committed_bench]
+    set run [file join $::work typical_run]
+    set deck [pulsegen_spike::bench_deck [file join $folder pulsegen_spike_tb_spike.spice] \
+        [wellsizer::limits::corner $limits typical] 0.5 ""]
+    wellsizer::spice::run $run $deck
+    set figures [wellsizer::spike::measure $run]
+
+    # the cut: the first sample after the peak below the rest current
+    set values [dict get [wellsizer::waveform::read [file join $run spike.txt]] values]
+    set rest [expr {[dict get $figures rest_ua] * 1e-6}]
+    set peak [wellsizer::spike::peak $values]
+    set cut $peak
+    while {[lindex $values $cut] >= $rest} {
+        incr cut
+    }
+    set i0 [expr {[dict get $figures i0_ma] * 1e-3}]
+    set t0 [expr {[dict get $figures t0_ps] * 1e-12}]
+    set hand [expr {$i0 * $t0 * log(1.0 + ($cut - $peak) * 1e-12 / $t0) / 1e-12}]
+    set ratio [expr {[dict get $figures charge_pc] / $hand}]
+    list [expr {$ratio > 0.8 && $ratio < 1.25}] [format %.2f $ratio]
+} -match glob -result {1 *}
+
+test pulsegen_spike-4.2 {the PTAT rail at typical is VT ln(128 / 8) times the resistor ratio and the gain} -body {
+    set folder [committed_bench]
+    set committed_spike [wellsizer::sizes::read $spike_sizes]
+    set netlist [file join $folder pulsegen_spike.spice]
+    set deck "* rail at typical\n[wellsizer::spice::corner_lines [wellsizer::limits::corner $limits typical]]\n"
+    append deck ".include $netlist\nXDUT VREG 0 0 TAIL pulsegen_spike\nVSUP VREG 0 dc 1.5\nVT TAIL 0 dc 0.5\n"
+    append deck ".control\nset num_threads=1\nop\nlet rail = v(xdut.rail)\nprint rail\n.endc\n.end\n"
+    set rail [dict get [wellsizer::spice::values [wellsizer::spice::run [file join $::work rail] $deck] rail "rail"] rail]
+    set hand [expr {[thermal 27] * log(double([dict get $committed_spike ptat_many_units]) / [dict get $committed_spike ptat_few_units]) \
+        * [dict get $committed_spike rail_res_ohms] / [dict get $committed_spike ptat_res_ohms] * [dict get $committed_spike rail_gain]}]
+    set ratio [expr {$rail / $hand}]
+    list [expr {abs($ratio - 1.0) < 0.05}] [format %.3f $ratio]
+} -match glob -result {1 *}
+
+test pulsegen_spike-4.3 {the reference starts from a 1 ns VREG ramp at ss and -40 C} -body {
+    set folder [committed_bench]
+    set corner [dict create name cold process ss res wcs cap wcs hbt wcs temp -40]
+    set netlist [file join $folder pulsegen_spike.spice]
+    set deck "* start-up\n[wellsizer::spice::corner_lines $corner]\n.include $netlist\n"
+    append deck "XDUT VREG 0 0 TAIL pulsegen_spike\nVSUP VREG 0 pwl(0 0 1n 1.455)\nVT TAIL 0 dc 0.5\n"
+    append deck ".control\nset num_threads=1\ntran 1n 1u 0 10n uic\nmeas tran rest find i(vt) at=0.99u\n"
+    append deck "let rest_ua = -rest * 1e6\nprint rest_ua\n.endc\n.end\n"
+    set rest [dict get [wellsizer::spice::values [wellsizer::spice::run [file join $::work startup] $deck] rest_ua "start-up"] rest_ua]
+    expr {$rest > 100.0}
+} -result 1
+
+# The drawing
+
+test pulsegen_spike-6.1 {the committed schematic template is what its drawing script writes} -body {
+    set drawn [file join $work drawn.sch]
+    exec python3 [file join $root blocks pulsegen pulsegen_spike_draw.py] $drawn
+    expr {[read_text $drawn] eq [read_text [file join $root blocks pulsegen pulsegen_spike_template.sch]]}
+} -result 1
+
+# Refusals before any simulation
+
+test pulsegen_spike-5.1 {a cell that the block does not have is refused and nothing is written} -body {
+    set out [file join $work nocell]
+    lassign [wellsizer size pulsegen -cells pulsegen_nocell -out $out -work [file join $out runs]] status output
+    list $status [string match {*pulsegen has no cell named pulsegen_nocell*} $output] \
+        [llength [glob -nocomplain -directory [file join $out runs] *]]
+} -result {1 1 0}
+
+test pulsegen_spike-5.2 {the spike path alone without the core's sizes is refused before it simulates} -body {
+    set out [file join $work nocore]
+    file mkdir $out
+    lassign [wellsizer size pulsegen -cells pulsegen_spike -out $out -work [file join $out runs]] status output
+    list $status [string match {*the core's sizes are needed first*} $output] [file exists [file join $out pulsegen_spike.sizes]] \
+        [llength [glob -nocomplain -directory [file join $out runs] */*]]
+} -result {1 1 0 0}
+
+cleanupTests
