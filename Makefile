@@ -13,6 +13,7 @@ CORE_SCH := build/pulsegen/pulsegen_core.spice
 CORE_GDS := build/layout/pulsegen_core.gds
 CORE_PEX := build/pex/pulsegen_core.spice
 CORE_BENCH := build/bench/core_pulse
+SPIKE_BENCH := build/bench/spike
 
 # `make redraw` clears this to remake the views from the committed sizes
 SIZING := size
@@ -48,6 +49,13 @@ bench: views
 	cd $(CORE_BENCH) && ngspice -b pulsegen_core_tb_pulse.spice > ngspice.log 2>&1
 	@echo "core_pulse at typical, schematic, TAIL from the stand-in spike:"
 	@$(WELLSIZER) measure pulse $(CORE_BENCH)
+	rm -rf $(SPIKE_BENCH)
+	mkdir -p $(SPIKE_BENCH)
+	cp build/pulsegen/pulsegen_spike_tb_spike.spice $(SPIKE_BENCH)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SPIKE_BENCH)
+	cd $(SPIKE_BENCH) && ngspice -b pulsegen_spike_tb_spike.spice > ngspice.log 2>&1
+	@echo "spike at typical, schematic, sine clock:"
+	@$(WELLSIZER) measure spike $(SPIKE_BENCH)
 
 signoff: extract
 	signoff run signoff/pulsegen.toml

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the pulse generator was worked through twice before the parts it concerns were built. The first review ran short ngspice cases on the kit's models, and its findings were folded into the plan before any design work. The second review was a reading of the plan and the specification, with nothing simulated. The first core, as it landed, was then tried as a new user would try it. When the plan moved to a second core, a fresh review of the revised plan gave findings 8 to 12, and building the second core turned up five more cases of its own. Each finding is a row below, with the run or test that covers it in this project. A finding whose part is not built yet, or whose case still fails, names the row of ``signoff/pending`` that holds it open.
+The plan of the pulse generator was worked through twice before the parts it concerns were built. The first review ran short ngspice cases on the kit's models, and its findings were folded into the plan before any design work. The second review was a reading of the plan and the specification, with nothing simulated. The first core, as it landed, was then tried as a new user would try it. When the plan moved to a second core, a fresh review of the revised plan gave findings 8 to 12, and building the second core turned up five more cases of its own. Findings 13 to 16 come from the review of the plan's spike path and phase offset, and findings 17 to 21 from a review of the spike path as first built. Each finding is a row below, with the run or test that covers it in this project. A finding whose part is not built yet, or whose case still fails, names the row of ``signoff/pending`` that holds it open.
 
 First review
 ------------
@@ -225,3 +225,78 @@ Each case below failed on the way to the committed second core. The first two co
      - a correct core fails its test
      - The test reads the early envelope at 1 to 2 ns, just after the kick.
      - ``pulsegen-3.1``
+
+Review of the spike path and the phase offset
+---------------------------------------------
+
+Two studies changed the plan after the second core: the spike path at transistor level (the obvious circuit's peak follows exp(step / n VT), so the driver moved to a PTAT rail with a replica reset and a reference bias) and the polarity row over the kit's mismatch (the offset grew to 100 mV). The revised plan was given, with the requirements alone, to one fresh reviewer, whose findings keep the plan's review's numbers 13 to 16. The spike path is now built, so findings 13 and 14 are covered by its runs here. Findings 15 and 16 concern parts still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 13
+     - The kit gives every npn13G2 instance its own 10 % area spread whatever its Nx, and the planned spike rested on three single instances (replica, diode, tail). Over 100 seeds at typical the reviewer saw I0 spread 8.4 % and I0 t0 / VT 12.2 %, and a single 1:8 delta-VBE cell 5.2 %.
+     - the pulse rows fail on a fraction of dies
+     - The diode (4), the replica (4) and the tail (32) are arrays of Nx 1 instances, drawn as vectored instances so that each unit is its own instance, and the delta-VBE cell is 8 against 128. Over 20 fixed-seed samples at typical, I0 spreads 6.4 % (17.02 to 22.02 mA) and I0 t0 / VT 6.5 % (67.90 to 85.65 pF), inside the 20 % window.
+     - the sizing run's sample budgets (``pulsegen_spike-1.5`` for the check), and the rows ``spike_peak_current_samples`` and ``spike_tail_capacitance_samples`` (samples = 20) in the signoff run
+   * - 14
+     - The PTAT rail gives the driver's last stage 0.78 V of gate drive at -40 C, and at slow MOS an inverter sized at typical lost 14 % of I0. CI's corners pair fast with cold, so no run saw it.
+     - takes the window's low side
+     - The driver is sized at slow and cold with VREG at 1.455 V (the smallest of 200, 400 and 800 um where doubling gains under 10 % of I0), its n-well sits on the rail, and slow and cold is a corner of the spike testbench and of ``signoff/pulsegen.toml``. At slow and cold I0 is still 10.7 to 11.3 mA, about 30 % under the window.
+     - the spike testbench at slow_cold in the sizing run and the signoff run, held open by ``pulsegen:spec:spike_peak_current``
+   * - 15
+     - The LDO's load model predates the revision: the generator draws about 0.5 mA with the clock stopped and 2.0 mA running, and a bleeder drawing the whole running current would over-draw.
+     - VREG leaves its band at clock stop
+     - The spike path's own figures are now known: 0.32 mA stopped and 1.06 mA running at typical, besides the spike's 6.4 pC and the 0.33 mA rest current through the core. The LDO is designed for that load when it is built.
+     - not built yet (``wellsizer:cell:ldo``, ``wellsizer:review:clock_step``)
+   * - 16
+     - A fixed 90 mV offset had no margin over the largest multiplier seen, and the rppd corner takes a fixed current's offset to 81 mV.
+     - the sizing check fails at res_bcs
+     - The steering current is a delta-VBE voltage across an rppd matched to the base resistors, so the offset tracks the resistor corner and the pair's own PTAT offset.
+     - not built yet (``wellsizer:cell:phase_control``)
+
+Review of the spike path as built
+---------------------------------
+
+Before the spike path was committed, its plan and a short account of the circuit as first built (figures of first trial sizes) were given, with the requirements alone, to one fresh reviewer, who worked cases on the kit's models with stand-in circuits of its own sizes. The findings continue the numbering. Each was compared with the committed cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 17
+     - The driver's PMOS has VSG equal to the rail, 0.777 V at -40 C. In the reviewer's stand-in, with its own sizes, the driver output did not rise at slow and cold and rose in 720 ps at fast_cold_high.
+     - blocks the spike at the cold corners
+     - In part. The committed driver has its n-well on RAIL, so it has no body effect, and it is sized at slow and cold. fast_cold_high gives 18.5 to 18.6 mA, inside the window, and slow and cold 10.7 to 11.3 mA, outside it. The reviewer's charge-sharing driver (a capacitor precharged to RAIL, switched onto D by an NMOS driven from VREG) is not built.
+     - the spike testbench at both cold corners in the sizing run and the signoff run, held open by ``pulsegen:spec:spike_peak_current``
+   * - 18
+     - The first start-up watched the diode node's voltage. A 1 ns or 10 ns VREG ramp at ss and -40 C left the dead cell's diode node at 0.583 V, above the detector's threshold, and the cell stayed off. The running node at ff and 85 C is 0.600 V, so no threshold separates the two.
+     - no bias at power-up
+     - The start-up compares a copy of the cell's current with a weak sink and kicks the PMOS mirror's gate through an inverter while no current flows. Ramps of 1 ns, 10 ns and 1 us at ss and -40 C, ff and 85 C and tt and 27 C all started in study runs of the cell.
+     - ``pulsegen_spike-4.3`` (the committed cell from a 1 ns ramp at ss and -40 C)
+   * - 19
+     - The first trial sizes missed the window: 17.6 mA at typical, 63.2 pF at fast_cold_high and 10.1 mA at slow and cold, with sample spreads measured on an earlier 4:32 delta-VBE cell.
+     - the spike rows fail
+     - The speed-up share, the node capacitance and the rail's resistor are calibrated at typical, and the decoupling grew to 300 pF. The corners of the limits file now give 18.45 to 20.01 mA and 65.77 to 79.65 pF, and 20 samples of the committed 8:128 cell stay inside the window. Slow and cold still misses, as in finding 17.
+     - the sizing run's window budgets (``pulsegen_spike-1.1`` to ``pulsegen_spike-1.5`` for the check), the spike rows in the signoff run
+   * - 20
+     - With a 4-unit diode at 2.5 mA, the 32-unit tail carried 93 % of its 1 V current at VCE 0.41 V, so I0 moves with the pair's emitter voltage.
+     - costs about 7 % of I0
+     - The slope is self-heating and the Early effect, not saturation: the tail's knee is at 0.12 to 0.19 V. The testbench holds TAIL at the pair's emitter voltage with its temperature slope, so the calibration and every figure include that VCE, and the headroom budget takes the VCE where the current falls 5 % below the active region's straight line.
+     - the headroom budget at each corner of the limits file (``pulsegen_spike-3.1`` for the check)
+   * - 21
+     - With the first trial figures, the generator would draw about 2.71 mA from 3.6 V at typical currents (9.76 mW) and about 10.7 mW at 85 C, against the 9.8 mW power row.
+     - the power row fails at a hot crossing
+     - None yet. The committed cell draws 1.06 mA at typical with the sine clock. The power row comes with the bpm bench and the LDO, where the clock path's gate charge and the bias are to be cut.
+     - not built yet (``pulsegen:spec:power``)

@@ -1,0 +1,261 @@
+Pulse generator: the spike path
+===============================
+
+The spike path turns each rising edge of CLK into the tail current that the oscillator core was sized for, a rest current plus I0 / (1 + t/t0) that the falling edge cuts off. A CMOS Schmitt trigger on VREG squares the clock. Its last driver stage runs from a PTAT rail and lifts the base node N of an npn13G2 mirror through a speed-up capacitor, so the node steps up by a fixed number of VT whatever the temperature. The mirror's diode then discharges the node's fixed capacitance, which gives the hyperbolic decay, and the mirror's output is the pair's tail. While CLK is low a transmission gate holds N at the voltage of a replica diode, so every spike starts from the same state. A delta-VBE cell of the cell's own biases everything.
+
+The cell is built and sized at transistor level and signed off on its schematic. Its layout is not drawn yet (``wellsizer:layout:spike_path`` in ``signoff/pending``), and the generator's top cell that joins it to the core comes with the layout.
+
+Unless the text names another run, the figures below come from ``wellsizer size pulsegen -cells pulsegen_spike`` on the working tree that became the commit adding this document, which wrote the committed ``pulsegen_spike.sizes``. ``make`` gives the same sizes and figures, since every run is fixed. The sign-off figures come from ``signoff run signoff/pulsegen.toml`` on the same tree, called the signoff run below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Description
+   * - VREG
+     - supply
+     - 1.5 V from the LDO, 1.455 V to 1.545 V in its band
+   * - VSS
+     - ground
+     - substrate and ground
+   * - CLK
+     - input
+     - pulse clock, 200 MHz, a sine or a square wave from 0 to VREG
+   * - TAIL
+     - output
+     - the mirror's collectors, joined to the pair's emitters in the generator
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Part
+     - Devices and role
+   * - Delta-VBE cell
+     - QB (8 units, diode-connected) against QA (128 units) with R1 (5.74 kohm) in its emitter. The PMOS mirror M1 and M2 (16/4 um) forces equal currents, so R1 carries VT ln 16 / R1, 12.5 uA at 27 C. M3 to M5 and M41, M42 are the start-up.
+   * - VP and bias
+     - M6 copies the unit current into R2, which gives VP = 0.75 V at 27 C. M7 and M8 make the NMOS bias NBIAS. M9 and M10 copy three units (37.5 uA) into N and into the replica.
+   * - Rail regulator
+     - An NMOS-pair OTA (M11 to M15) drives the PMOS pass device M16, and the divider R3 and R4 feeds back 3/4 of RAIL, so RAIL = 4/3 VP, 1.0 V at 27 C. M17 sinks 25 uA and M18 is 300 pF of lv NMOS gate capacitance.
+   * - Reset regulator
+     - M19 to M26, the same circuit with unity feedback, hold B at the replica's voltage. The replica QR has as many units as the diode and carries the same reference current.
+   * - Clock path
+     - The Schmitt trigger (M27 to M32) and two inverters run from VREG, and the driver M37 and M38 runs from RAIL with its n-well on RAIL. Each stage is three times the one before, up to a 400 um PMOS.
+   * - Reset switch
+     - M39 (60 um) and M40 (120 um) join N to B while CLK is low. They open two stages before the driver rises.
+   * - Node and mirror
+     - C1 (1.00 pF) from the driver output D to N, C2 (6.50 pF) from N to VSS, the diode QD (4 units) and the tail QT (32 units), all npn13G2 with Nx = 1.
+
+The mirror ratio is 8, as in the plan. The plan's study used a single diode and a tail of Nx 8. We use arrays of units instead, because the kit gives every npn13G2 instance its own 10 % area spread whatever its Nx, and only separate instances average. The tail has 32 units rather than 8 because the spike's shape depends on the current density. At 2.5 mA a unit is deep past its high-injection knee (effective ideality 3.5), and the node then discharges almost linearly at the top. With ideal drive, a tail of 8 units gave a decay from the peak to a tenth that an exponential fitted better (8 % rms) than the hyperbola did (16 %). With 32 units at 0.625 mA each, the hyperbola fits to about 5 % and the exponential to 13 %. The quench resistor's authority over the pulse's end rests on the hyperbola's slow tail (the core's document, section "Pulse budgets and the window"), so the shape matters as much as I0.
+
+The reference current is a copy of the delta-VBE cell's unit current. It is PTAT and follows the rppd corner (10 % either way), and an error in it reaches I0 at about half its size. Across the corners of the limits file this keeps I0 within 8 %, because the PTAT rest current makes up for most of the mirror's own temperature dependence. The start-up compares a copy of the cell's current with a weak sink (M4, 0.5/40 um), so it releases only when current flows. A first version watched the diode node's voltage instead, and the design review showed that a 1 ns VREG ramp at slow and cold leaves the dead cell's diode node above the detector's threshold (finding 18).
+
+Both regulators are slow loops behind large decoupling. Each driver edge takes about 1 pC from RAIL, and each reset returns about 0.8 pC to N from B, so 300 pF keeps each droop near 3 mV. The MOS capacitors are 10 um by 1 um units, since a long channel would put its own resistance in series at the speed of an edge.
+
+Sizing
+------
+
+The recipe is ``blocks/pulsegen/pulsegen_spike.tcl`` and the design choices are in ``blocks/pulsegen/design.tcl``. wellsizer first reads the core's sizes for the pair (Nx 8, its 1 kohm base resistors, the phase offset) and its critical currents, and characterises rppd at 1 um width, the MIMs and one decoupling unit (127.8 fF) at the typical corner. The equations then set the resistors, the unit counts, the reference copies and the driver chain. R1 is VT ln(128/8) over the unit current, R2 is VP over it, and R3 and R4 divide RAIL by 4/3 at 10 uA. The reference current is the rest current (0.3 mA) over the mirror ratio, and the recipe refuses a design where that is not a whole number of unit currents.
+
+The tail's headroom is checked next, at each corner of the limits file with VREG at the low end of its band (1.455 V). One device of the pair carries the window's top current (24 mA) from the lower base bias through its 1 kohm resistor, which gives the emitter's voltage. The tail beside it mirrors the same current, and its VCE is swept down to where its current falls 5 % below the straight line through its currents at 0.6 V and 1 V. That line, rather than one current, is the reference because self-heating tilts the active region by about 14 % per volt. The same runs at 27 C and at -40 C and 85 C give the emitter's voltage that the testbench holds TAIL at.
+
+The driver is sized at slow and cold, where the PTAT rail gives its PMOS the least gate drive (0.77 V). wellsizer runs the spike testbench there with the driver PMOS at 200, 400 and 800 um and takes the smallest width where doubling gains less than 10 % of I0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Driver PMOS at slow_cold
+     - I0 (mA)
+     - t0 (ps)
+   * - 200 um
+     - 10.34
+     - 151.4
+   * - 400 um (taken)
+     - 11.54
+     - 138.9
+   * - 800 um
+     - 12.22
+     - 133.6
+
+Last, three quantities are calibrated at typical with the sine clock: the speed-up share of the node capacitance sets I0, the node capacitance sets I0 t0 / VT, and R2 sets the rail. Each round runs the present point and one step of each capacitance, solves for the move in the log domain and corrects R2 by the rail's error. Three rounds reach 20.01 mA, 73.44 pF and 0.9999 V against 20 mA, 73.46 pF and 1.0 V. The speed-up share ends at 0.133 of 7.50 pF, and R2 at 0.976 of its equation's value, because the loaded rail sits 2.4 % below the OTA's input.
+
+Spike testbench
+---------------
+
+The testbench ``pulsegen_spike_tb_spike.sch`` is drawn like the core's pulse testbench. BCLK drives CLK with a 200 MHz sine from 0 to VREG when the parameter ``duty`` is 0, and otherwise with a square clock of that duty and 50 ps edges. Both rise through VREG / 2 a quarter period after each period starts. BTAIL holds TAIL at the pair's emitter voltage at the spike's peak, VREG less 1.036 V at 27 C, rising by 0.19 mV per kelvin, and VTAIL measures the current into TAIL. VREG is at the low end of its band for the low input supply (slow_hot_low), at the high end for the high one (fast_cold_high) and at 1.5 V otherwise. The deck writes the third period, opened 200 ps before its rising edge, to ``spike.txt`` at 1 ps, and the corner's temperature to ``temperature.txt``. It prints the rail just before the edge (``rail_v``), the mean VREG current (``supply_ua``) and the highest voltage on any lv MOS gate (``gate_high``).
+
+The testbench runs at the corners of the limits file and at slow and cold (MOS ss, HBT, resistors and capacitors wcs, -40 C, VIN 2.7 V), which the project adds as a corner of its own in ``signoff/pulsegen.toml``. Every row of the project runs there too. The core's own rows hold at slow and cold on its extracted netlist with the stand-in spike, at 5.57 GHz, 3869 MHz, 0.242 ns and 346.7 mV in the signoff run, and the quench fault there gives 0.393 ns, 1.62 times the nominal FWHM, which the row does not catch either.
+
+Measured figures
+----------------
+
+``wellsizer measure spike DIR`` reads the two files and prints six figures. The rest current is the mean of the first 100 ps, which must be quiet (a spread within 2 % of the peak excess). The fit runs from the peak to the last sample above a tenth of the peak excess over the rest current. It minimises the rms of (fitted / simulated - 1), so the tail near the core's critical current weighs as much as the peak, and it searches t0 on a logarithmic grid and refines it by golden section, with I0 solved in closed form at each t0. A fit error above 0.1 is refused as a poor fit. An exponential decay fits a hyperbola no better than 0.19, and the simulated spikes fit to 0.05 or 0.06.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Figure
+     - Definition
+   * - i0_ma
+     - fitted I0, in mA
+   * - t0_ps
+     - fitted t0, in ps
+   * - ctail_pf
+     - I0 t0 / VT at the run's temperature, in pF
+   * - fit_error
+     - rms of (fitted / simulated - 1) over the fitted samples
+   * - charge_pc
+     - the integral of the current above rest from the last sample below a tenth of the peak excess before the peak to the first sample below rest after it, in pC
+   * - rest_ua
+     - the rest current, in uA
+
+Figures
+-------
+
+The table gives the sizing run's figures. The signoff run gives the same figures at typical on the same schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 12 10 10 10 10
+
+   * - Run
+     - I0 (mA)
+     - t0 (ps)
+     - I0 t0 / VT (pF)
+     - Fit error
+     - Charge (pC)
+     - Rest (uA)
+     - VREG (uA)
+   * - typical, sine
+     - 20.01
+     - 94.9
+     - 73.44
+     - 0.056
+     - 6.44
+     - 328
+     - 1063
+   * - typical, 40 %
+     - 19.38
+     - 97.2
+     - 72.86
+     - 0.054
+     - 6.11
+     - 336
+     - 969
+   * - typical, 50 %
+     - 19.25
+     - 97.9
+     - 72.91
+     - 0.053
+     - 6.40
+     - 332
+     - 966
+   * - typical, 60 %
+     - 19.15
+     - 98.5
+     - 72.95
+     - 0.053
+     - 6.63
+     - 329
+     - 961
+   * - slow_hot_low, sine
+     - 19.17
+     - 128.1
+     - 79.58
+     - 0.051
+     - 7.79
+     - 336
+     - 1018
+   * - slow_hot_low, 40 % to 60 %
+     - 19.58 to 19.25
+     - 125.4 to 127.7
+     - 79.54 to 79.65
+     - 0.052 to 0.054
+     - 7.34 to 8.07
+     - 346 to 333
+     - 959 to 951
+   * - fast_cold_high, sine
+     - 18.51
+     - 71.6
+     - 65.95
+     - 0.057
+     - 4.89
+     - 284
+     - 1089
+   * - fast_cold_high, 40 % to 60 %
+     - 18.63 to 18.45
+     - 70.9 to 71.7
+     - 65.77 to 65.81
+     - 0.059 to 0.060
+     - 4.65 to 4.99
+     - 293 to 288
+     - 947 to 940
+   * - slow_cold, sine
+     - 11.28
+     - 141.4
+     - 79.35
+     - 0.056
+     - 5.20
+     - 196
+     - 816
+   * - slow_cold, 40 % to 60 %
+     - 11.14 to 10.71
+     - 140.5 to 147.6
+     - 77.93 to 78.70
+     - 0.052 to 0.057
+     - 4.86 to 5.36
+     - 217 to 192
+     - 760 to 754
+
+Over 20 fixed-seed mismatch samples at typical with the sine clock, I0 has a mean of 19.95 mA and a sigma of 6.4 % (17.02 to 22.02 mA), and I0 t0 / VT a mean of 74.89 pF and a sigma of 6.5 % (67.90 to 85.65 pF). The rail's sigma is 1.6 %, and it accounts for most of I0's spread, since 1 % on the rail moves I0 by about 2.7 %. The signoff run's samples use the same seeds and give the same figures.
+
+.. image:: spike_path.png
+   :alt: simulated spikes at the four corners against the planned hyperbola
+
+The plot shows the signoff run's spikes with the sine clock at the four corners against the planned spike. The simulated spike rises over about 60 ps and its top is rounded, so its raw peak at typical is 16.2 mA, and the hyperbola fitted from the peak to a tenth starts higher, at 20 mA, and follows the simulated decay from about 150 ps on. That decay, near the core's critical current, is what decides when the pulse ends. Whether the rounded top costs the core amplitude is for the generator's pulse testbench to show, with the real spike path driving the core.
+
+Compared with the plan
+----------------------
+
+The plan's study of this circuit had ideal sources for the PTAT rail, the replica buffer and the bias currents. With every source made real and the arrays in place, the corners of the limits file keep I0 within 8 % and I0 t0 / VT within 11 % of the core's values, about what the study found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Spike path
+     - I0 over corners
+     - I0 t0 / VT over corners
+     - Duty, 40 % to 60 %
+   * - plan's study, ideal sources
+     - 19.3 to 20.7 mA
+     - 66.6 to 79.4 pF
+     - under 0.3 %
+   * - built, corners of the limits file
+     - 18.45 to 20.01 mA
+     - 65.77 to 79.65 pF
+     - under 0.9 %
+   * - built, slow and cold
+     - 10.71 to 11.28 mA
+     - 77.93 to 79.35 pF
+     - 2.8 %
+
+Slow and cold is the exception, and it misses the window's low end (16 mA) by about 30 %. There the driver's PMOS has 0.77 V of gate drive at slow MOS, the rest current is lowest (PTAT and the rppd's wcs corner), and the HBT's wcs corner compresses the peak. fast_cold_high, which is as cold, keeps 18.5 mA. Three changes were tried for slow and cold.
+
+* A driver PMOS of 800 um gave 12.22 mA (the sizing run's driver table above), at the cost of about 0.5 mA more supply current.
+* Decoupling of 300 pF in place of 100 pF on both regulators raised I0 by 20 to 25 % at typical and at slow and cold in short study runs on an earlier variant of the cell (a 4:32 delta-VBE cell, not committed). It is kept.
+* A reference with a negative temperature coefficient, an ideal source at -0.3 % per kelvin in the same study, raised slow and cold by 23 % but lowered slow_hot_low by 15 %, which would move the miss to a corner of the limits file.
+
+The rows at slow and cold therefore stay pending with these figures (``pulsegen:spec:spike_peak_current``). The design review's finding 17 suggests a driver that shares charge from a capacitor precharged to RAIL through an NMOS switch driven from VREG, which is not built.
+
+Power
+-----
+
+The cell draws 0.32 mA from VREG with the clock stopped and about 1.06 mA at 200 MHz with the sine clock (0.97 mA with a square clock) at typical. By estimate, the dynamic part is mostly the clock path's gate charge, with about 1 pC a cycle that the driver takes from RAIL for C1 and about 0.8 pC that the reset returns to N. The spike's own charge (6.4 pC, 1.29 mA at 200 MHz) and the rest current reach VREG through the core. With the core, the spike path therefore takes about 2.7 mA from VREG, against 1.84 mA in the plan's power table, and the design review's finding 21 works through what this leaves of the power row.

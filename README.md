@@ -1,23 +1,23 @@
 # wellsizer
 
-wellsizer is a Tcl tool that sizes the transistors, resistors and tank of an analog block from design equations and short ngspice runs on the kit's models, and writes the block's xschem schematic, symbol and models. It is proved on an impulse-radio UWB pulse generator on IHP SG13G2. This release holds the generator's oscillator core: a cross-coupled npn13G2 pair on the kit's centre-tapped inductor3, with its tank, load tap, quench resistor and base network, sized by wellsizer against its own pulse testbench, drawn by a KLayout script, extracted, and run through the sign-off command. The testbench drives the core's tail from an ideal stand-in for the spike path, which is not built yet, so its figures are the core's and not the generator's.
+wellsizer is a Tcl tool that sizes the transistors, resistors and tank of an analog block from design equations and short ngspice runs on the kit's models, and writes the block's xschem schematic, symbol and models. It is proved on an impulse-radio UWB pulse generator on IHP SG13G2. This release holds two cells of the generator. The oscillator core is a cross-coupled npn13G2 pair on the kit's centre-tapped inductor3, with its tank, load tap, quench resistor and base network, sized by wellsizer against its own pulse testbench, drawn by a KLayout script, extracted, and run through the sign-off command. Its testbench drives the core's tail from an ideal stand-in for the spike path, so its figures are the core's and not the generator's. The spike path turns each rising CLK edge into the tail current the core was sized for: a Schmitt trigger, a driver on a PTAT rail, a speed-up capacitor into an npn13G2 mirror, a delta-VBE reference and a reset to a replica diode. It is sized at transistor level against its own spike testbench and signed off on its schematic, since its layout is not drawn yet.
 
 ## Setting up and running
 
 On a fresh machine of the project's kind (ngspice, xschem, KLayout, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`), two commands do everything:
 
-    make        # sizes the core, prints each budget with its margin, writes the views, draws and extracts
-                # the layout, and runs the core's pulse testbench at the typical corner
+    make        # sizes the core and the spike path, prints each budget with its margin, writes the views,
+                # draws and extracts the core's layout, and runs both cells' testbenches at the typical corner
     make test   # the above, then `signoff run signoff/pulsegen.toml` and the tool's tests
 
-`.ci/run` installs the Debian packages that the build uses and calls `make test`. `make bench` runs the core's pulse testbench alone at the typical corner, and `make redraw` remakes the views, the layout and the extraction from the committed sizes without sizing again (the quench fault's build uses it).
+`.ci/run` installs the Debian packages that the build uses and calls `make test`. `make bench` runs the core's pulse testbench and the spike testbench alone at the typical corner, and `make redraw` remakes the views, the layout and the extraction from the committed sizes without sizing again (the quench fault's build uses it).
 
 ## Tools the project needs
 
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off command: DRC, LVS, extraction checks and the specification's rows |
-| ngspice (with the kit's OSDI models) | characterisation, critical current and the tests' second simulations |
+| ngspice (with the kit's OSDI models) | characterisation, critical current, the spike runs and the tests' second simulations |
 | xschem | netlisting the generated schematics with the kit's xschemrc |
 | KLayout | drawing the layout with the kit's PCells |
 | Magic | the project's own extraction of the core |
@@ -36,7 +36,7 @@ Only a run of `signoff run signoff/pulsegen.toml` whose last line is SIGNOFF PAS
 | `tests/cases/` | test inputs written for the project |
 | `tests/mutants/` | deliberate test bugs, each applied to a copy of the tool by `wellsizer/tests/mutants.test` |
 | `tests/faults/` | deliberate test bugs planted by the sign-off command's `[[fault]]` entries |
-| `doc/` | the design description, the design review, and `plot_pulse.py` (numpy and matplotlib), which plots one `pulse.txt` of the pulse testbench with its envelope and spectrum (`pulsegen_core_pulse.png` is its plot of the sign-off command's typical run) |
+| `doc/` | the design descriptions of the core (`design.rst`) and of the spike path (`spike_path.rst`), the design review, `plot_pulse.py` (numpy and matplotlib), which plots one `pulse.txt` of the pulse testbench with its envelope and spectrum (`pulsegen_core_pulse.png` is its plot of the sign-off command's typical run), and `plot_spike.py`, which plots `spike.txt` files of the spike testbench against the planned spike (`spike_path.png`) |
 
 The files of the oscillator core, `pulsegen_core`:
 
@@ -54,13 +54,26 @@ The files of the oscillator core, `pulsegen_core`:
 | `pulsegen_core_magic.tcl` | the Magic procedures that `pulsegen_core_pex.tcl` runs | |
 | `pulsegen_core_spiral.py` | copies the inductor's metal alone for the spiral's run | |
 
+The files of the spike path, `pulsegen_spike`:
+
+| file | holds | written by |
+|---|---|---|
+| `pulsegen_spike.tcl` | the sizing recipe: design equations, the tail's headroom, the driver sized at slow and cold, the calibration at typical, the spike runs over corners, clocks and samples, budgets and the size checks | |
+| `pulsegen_spike_draw.py` | the script that draws the schematic template and checks its wiring (every wire group labelled once, no wire crossing another net's) | |
+| `pulsegen_spike_template.sch` | the drawn schematic, with each size as a placeholder `@{key}` and each bipolar array as one vectored instance | `pulsegen_spike_draw.py` |
+| `pulsegen_spike.sizes` | the sizes and the figures they were derived from | `wellsizer size pulsegen` |
+| `pulsegen_spike.sch`, `pulsegen_spike.sym` | schematic and symbol | `wellsizer views pulsegen` |
+| `pulsegen_spike_tb_spike_template.sch` | the drawn spike testbench | |
+| `pulsegen_spike_tb_spike.sch` | the spike testbench (`spike` in `signoff/pulsegen.toml`), netlisted to `build/pulsegen/pulsegen_spike_tb_spike.spice` | `wellsizer views pulsegen` |
+
 ## wellsizer commands
 
 | command | does |
 |---|---|
-| `wellsizer size BLOCK` | for each cell of the block, characterises the devices, sizes the cell, finds the critical current at every corner, runs the pulse testbench on the sized core at every corner, prints each budget with its margin and writes `blocks/BLOCK/CELL.sizes` |
+| `wellsizer size BLOCK` | for each cell of the block in name order, characterises the devices, sizes the cell, runs its testbench at every corner (the core's pulse testbench; the spike testbench at four clocks and over 20 mismatch samples), prints each budget with its margin and writes `blocks/BLOCK/CELL.sizes`; a cell may read the sizes of the cells before it |
 | `wellsizer views BLOCK` | reads and checks every cell's sizes, then writes each cell's schematic, symbol, testbenches and models, and netlists the schematics into `build/BLOCK/` (a testbench, named `*_tb_*`, as a whole deck with a title line, beside the models it includes) |
 | `wellsizer measure pulse DIR` | reads the `pulse.txt` that the pulse testbench wrote in DIR and prints `fc_ghz`, `bw10_mhz`, `fwhm_ns` and `vpp_mv` as `name = value`; the sign-off command runs it as the testbench's post script |
+| `wellsizer measure spike DIR` | reads the `spike.txt` and `temperature.txt` that the spike testbench wrote in DIR, fits I0 / (1 + t/t0) from the peak to a tenth of it, and prints `i0_ma`, `t0_ps`, `ctail_pf` (I0 t0 / VT), `fit_error`, `charge_pc` and `rest_ua`; a fit error above 0.1 is refused as a poor fit |
 
 A cell's recipe is `blocks/BLOCK/BLOCK.tcl` or `blocks/BLOCK/BLOCK_PART.tcl`, in a namespace named after the cell, with its design choices (`choices`) and the procedures `size`, `check` and `views`. The tool finds the recipes by that name alone, so a new cell needs no change to the tool.
 
@@ -72,5 +85,6 @@ A cell's recipe is `blocks/BLOCK/BLOCK.tcl` or `blocks/BLOCK/BLOCK_PART.tcl`, in
 | `-sizes DIR` | views: where `CELL.sizes` are read | `blocks/BLOCK` |
 | `-build DIR` | views: where the netlists go | `build/BLOCK` |
 | `-work DIR` | both: the parent of the run folders | `build/wellsizer/BLOCK` |
+| `-cells LIST` | size: the cells to size; a cell left out keeps its sizes in `-out`, and later cells read them there | every cell of the block |
 
 Each run works in a new folder of its own under `-work`, so two runs never share their decks. `size` reads the limits, the design file and every limits row it needs, and finds ngspice, xschem and the kit, before it simulates anything. A limit that cannot be read, a design choice that is missing or not a plain finite number, a missing tool or a missed budget stops the tool with a message that names it, and nothing is written. `views` checks every size (present, positive, drawable by the kit's PCells and consistent with the figures it was derived from) before it writes anything, and writes each file whole through a temporary file and a rename.
