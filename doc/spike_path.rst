@@ -5,7 +5,7 @@ The spike path turns each rising edge of CLK into the tail current that the osci
 
 The cell is built and sized at transistor level and signed off on its schematic. Its layout is not drawn yet (``wellsizer:layout:spike_path`` in ``signoff/pending``), and the generator's top cell that joins it to the core comes with the layout.
 
-Unless the text names another run, the figures below come from ``wellsizer size pulsegen -cells pulsegen_spike`` on the working tree that became the commit adding this document, which wrote the committed ``pulsegen_spike.sizes``. ``make`` gives the same sizes and figures, since every run is fixed. The sign-off figures come from ``signoff run signoff/pulsegen.toml`` on the same tree, called the signoff run below.
+Unless the text names another run, the figures below come from the run of ``wellsizer size pulsegen`` that wrote the committed ``pulsegen_spike.sizes`` (commit 38bc423), called the sizing run below. ``make`` gives the same sizes and figures, since every run is fixed. The sign-off figures come from ``signoff run signoff/pulsegen.toml`` on the tree of commit 3c32e68, called the signoff run below.
 
 .. list-table::
    :header-rows: 1
@@ -51,9 +51,9 @@ Circuit
    * - Node and mirror
      - C1 (1.00 pF) from the driver output D to N, C2 (6.50 pF) from N to VSS, the diode QD (4 units) and the tail QT (32 units), all npn13G2 with Nx = 1.
 
-The mirror ratio is 8, as in the plan. The plan's study used a single diode and a tail of Nx 8. We use arrays of units instead, because the kit gives every npn13G2 instance its own 10 % area spread whatever its Nx, and only separate instances average. The tail has 32 units rather than 8 because the spike's shape depends on the current density. At 2.5 mA a unit is deep past its high-injection knee (effective ideality 3.5), and the node then discharges almost linearly at the top. With ideal drive, a tail of 8 units gave a decay from the peak to a tenth that an exponential fitted better (8 % rms) than the hyperbola did (16 %). With 32 units at 0.625 mA each, the hyperbola fits to about 5 % and the exponential to 13 %. The quench resistor's authority over the pulse's end rests on the hyperbola's slow tail (the core's document, section "Pulse budgets and the window"), so the shape matters as much as I0.
+The mirror ratio is 8, as in the plan. The plan's study used a single diode and a tail of Nx 8. We use arrays of units instead, because the kit gives every npn13G2 instance its own 10 % area spread whatever its Nx, and only separate instances average. The tail has 32 units rather than 8 because the spike's shape depends on the current density. At 2.5 mA a unit is deep past its high-injection knee (effective ideality 3.5), and the node then discharges almost linearly at the top. In short study runs with an ideal driver and reset (not committed), a tail of 8 units gave a decay from the peak to a tenth that an exponential fitted better (8 % rms) than the hyperbola did (14 %). With 32 units at 0.625 mA each, the hyperbola fitted to about 5 % and the exponential to 13 %. The quench resistor's authority over the pulse's end rests on the hyperbola's slow tail (the core's document, section "Pulse budgets and the window"), so the shape matters as much as I0.
 
-The reference current is a copy of the delta-VBE cell's unit current. It is PTAT and follows the rppd corner (10 % either way), and an error in it reaches I0 at about half its size. Across the corners of the limits file this keeps I0 within 8 %, because the PTAT rest current makes up for most of the mirror's own temperature dependence. The start-up compares a copy of the cell's current with a weak sink (M4, 0.5/40 um), so it releases only when current flows. A first version watched the diode node's voltage instead, and the design review showed that a 1 ns VREG ramp at slow and cold leaves the dead cell's diode node above the detector's threshold (finding 18).
+The reference current is a copy of the delta-VBE cell's unit current. It is PTAT and follows the rppd corner (10 % either way), and an error in it reaches I0 at about half its size (the same study). Across the corners of the limits file this keeps I0 within 8 %, because the PTAT rest current makes up for most of the mirror's own temperature dependence. The start-up compares a copy of the cell's current with a weak sink (M4, 0.5/40 um), so it releases only when current flows. A first version watched the diode node's voltage instead, and the design review showed that a 1 ns VREG ramp at slow and cold leaves the dead cell's diode node above the detector's threshold (finding 18).
 
 Both regulators are slow loops behind large decoupling. Each driver edge takes about 1 pC from RAIL, and each reset returns about 0.8 pC to N from B, so 300 pF keeps each droop near 3 mV. The MOS capacitors are 10 um by 1 um units, since a long channel would put its own resistance in series at the speed of an edge.
 
@@ -83,7 +83,7 @@ The driver is sized at slow and cold, where the PTAT rail gives its PMOS the lea
      - 12.22
      - 133.6
 
-Last, three quantities are calibrated at typical with the sine clock: the speed-up share of the node capacitance sets I0, the node capacitance sets I0 t0 / VT, and R2 sets the rail. Each round runs the present point and one step of each capacitance, solves for the move in the log domain and corrects R2 by the rail's error. Three rounds reach 20.01 mA, 73.44 pF and 0.9999 V against 20 mA, 73.46 pF and 1.0 V. The speed-up share ends at 0.133 of 7.50 pF, and R2 at 0.976 of its equation's value, because the loaded rail sits 2.4 % below the OTA's input.
+Last, three quantities are calibrated at typical with the sine clock: the speed-up share of the node capacitance sets I0, the node capacitance sets I0 t0 / VT, and R2 sets the rail. Each round runs the present point and one step of each capacitance, solves for the move in the log domain and corrects R2 by the rail's error. Three rounds reach 20.01 mA, 73.44 pF and 0.9999 V against 20 mA, 73.46 pF and 1.0 V. The speed-up share ends at 0.133 of 7.50 pF, and R2 at 0.976 of its equation's value, because with R2 at that value the loaded rail sat 2.4 % above its target.
 
 Spike testbench
 ---------------
