@@ -342,7 +342,8 @@ proc ::pulsegen_spike::stage {sizes command folder} {
 }
 
 # Spike runs: {corner duty seed} each, in run folders of their own.
-# Returns one record each: {corner duty seed figures values}.
+# Returns one record each: {corner temp duty seed figures}, the figures
+# holding the measured ones and the values the deck prints.
 proc ::pulsegen_spike::spike_runs {bench plan folder} {
     set runs {}
     set number 0
@@ -414,8 +415,8 @@ proc ::pulsegen_spike::size_driver {sizes command folder} {
 
 # Node capacitance, speed-up share and the VP resistor at typical with the
 # sine clock, so that the fitted I0, I0 t0 / VT and the rail meet their
-# targets. Each round moves the three in the log domain by the measured
-# sensitivities of the previous rounds.
+# targets. Each round also runs a step of each capacitance beside the present
+# point, and moves both in the log domain by the sensitivities that gives.
 proc ::pulsegen_spike::calibrate {sizes limits command folder} {
     variable calibration_rounds
     variable calibration_tolerance
@@ -535,6 +536,11 @@ proc ::pulsegen_spike::spike_budgets {sizes records limits core headroom} {
         set at {}
         foreach record [select $records [list $name] 0] {
             dict set at [format %g [dict get $record duty]] [dict get $record figures]
+        }
+        foreach duty {0.4 0.5 0.6} {
+            if {![dict exists $at $duty]} {
+                fail "no spike run at $name with duty $duty"
+            }
         }
         foreach figure {i0_ma t0_ps} {
             set middle [dict get $at 0.5 $figure]

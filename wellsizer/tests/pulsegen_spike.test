@@ -231,11 +231,12 @@ test pulsegen_spike-3.5 {a supply current above the spike charge rate plus bias 
     }
 } -result {1 0}
 
-test pulsegen_spike-3.6 {no sampled run or no run at a corner stops the check} -body {
+test pulsegen_spike-3.6 {no sampled run, no run at a corner or no run at a duty stops the check} -body {
     set unsampled [lmap record [passing] {expr {[dict get $record seed] eq "" ? $record : [continue]}}]
     set uncornered [lmap record [passing] {expr {[dict get $record corner] ne "slow_hot_low" ? $record : [continue]}}]
-    list [budgets $unsampled] [budgets $uncornered]
-} -match glob -result {{1 {pulsegen_spike: no spike runs at typical, slow_hot_low, fast_cold_high with samples}} {1 *no spike runs at slow_hot_low*}}
+    set undutied [lmap record [passing] {expr {[dict get $record corner] ne "typical" || [dict get $record duty] != 0.4 ? $record : [continue]}}]
+    list [budgets $unsampled] [budgets $uncornered] [budgets $undutied]
+} -match glob -result {{1 {pulsegen_spike: no spike runs at typical, slow_hot_low, fast_cold_high with samples}} {1 *no spike runs at slow_hot_low*} {1 {pulsegen_spike: no spike run at typical with duty 0.4}}}
 
 # The committed cell in ngspice
 
