@@ -278,7 +278,7 @@ Before the spike path was committed, its plan and a short account of the circuit
    * - 17
      - The driver's PMOS has VSG equal to the rail, 0.777 V at -40 C. In the reviewer's stand-in, with its own sizes, the driver output did not rise at slow and cold and rose in 720 ps at fast_cold_high.
      - blocks the spike at the cold corners
-     - In part. The committed driver has its n-well on RAIL, so it has no body effect, and it is sized at slow and cold. fast_cold_high gives 18.5 to 18.6 mA, inside the window, and slow and cold 10.7 to 11.3 mA, outside it. The reviewer's charge-sharing driver (a capacitor precharged to RAIL, switched onto D by an NMOS driven from VREG) is not built.
+     - In part. The committed driver has its n-well on RAIL, so it has no body effect, and it is sized at slow and cold. fast_cold_high gives 18.5 to 18.6 mA, inside the window, and slow and cold 10.7 to 11.3 mA, outside it. The reviewer's charge-sharing driver (a capacitor precharged to RAIL, switched onto D by an NMOS driven from VREG) raised slow and cold from 11.1 to 13.3 mA in study runs but lowered slow_hot_low from 18.9 to 13.2 mA, so it is not built.
      - the spike testbench at both cold corners in the sizing run and the signoff run, held open by ``pulsegen:spec:spike_peak_current``
    * - 18
      - The first start-up watched the diode node's voltage. A 1 ns or 10 ns VREG ramp at ss and -40 C left the dead cell's diode node at 0.583 V, above the detector's threshold, and the cell stayed off. The running node at ff and 85 C is 0.600 V, so no threshold separates the two.

@@ -247,13 +247,15 @@ The plan's study of this circuit had ideal sources for the PTAT rail, the replic
      - 77.93 to 79.35 pF
      - 2.8 %
 
-Slow and cold is the exception, and it misses the window's low end (16 mA) by about 30 %. There the driver's PMOS has 0.77 V of gate drive at slow MOS, the rest current is lowest (PTAT and the rppd's wcs corner), and the HBT's wcs corner compresses the peak. fast_cold_high, which is as cold, keeps 18.5 mA. Three changes were tried for slow and cold.
+Slow and cold is the exception, and it misses the window's low end (16 mA) by about 30 %. There the driver's PMOS has 0.77 V of gate drive at slow MOS, the rest current is lowest (PTAT and the rppd's wcs corner), and the HBT's wcs corner compresses the peak. fast_cold_high, which is as cold, keeps 18.5 mA. Four changes were tried for slow and cold.
 
 * A driver PMOS of 800 um gave 12.22 mA (the sizing run's driver table above), at the cost of about 0.5 mA more supply current.
 * Decoupling of 300 pF in place of 100 pF on both regulators raised I0 by 20 to 25 % at typical and at slow and cold in short study runs on an earlier variant of the cell (a 4:32 delta-VBE cell, not committed). It is kept.
 * A reference with a negative temperature coefficient, an ideal source at -0.3 % per kelvin in the same study, raised slow and cold by 23 % but lowered slow_hot_low by 15 %, which would move the miss to a corner of the limits file.
 
-The rows at slow and cold therefore stay pending with these figures (``pulsegen:spec:spike_peak_current``). The design review's finding 17 suggests a driver that shares charge from a capacitor precharged to RAIL through an NMOS switch driven from VREG, which is not built.
+* The design review's finding 17 suggests a driver that shares charge from a capacitor precharged to RAIL (4 pF) through an NMOS switch driven from VREG. In study runs on a scratch copy of the cell at about the committed sizes, it raised slow and cold from 11.1 to 13.3 mA and fast_cold_high by 18 %, but lowered slow_hot_low from 18.9 to 13.2 mA, where the switch cannot pass a 1.19 V rail. Added beside the PMOS driver and switched a stage after it, it gained nothing at slow and cold. Neither is built.
+
+The rows at slow and cold therefore stay pending with these figures (``pulsegen:spec:spike_peak_current/schematic``).
 
 Power
 -----
