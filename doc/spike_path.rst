@@ -60,7 +60,7 @@ Both regulators are slow loops behind large decoupling. Each driver edge takes a
 Sizing
 ------
 
-The recipe is ``blocks/pulsegen/pulsegen_spike.tcl`` and the design choices are in ``blocks/pulsegen/design.tcl``. wellsizer first reads the core's sizes for the pair (Nx 8, its 1 kohm base resistors, the phase offset) and its critical currents, and characterises rppd at 1 um width, the MIMs and one decoupling unit (127.8 fF) at the typical corner. The equations then set the resistors, the unit counts, the reference copies and the driver chain. R1 is VT ln(128/8) over the unit current, R2 is VP over it, and R3 and R4 divide RAIL by 4/3 at 10 uA. The reference current is the rest current (0.3 mA) over the mirror ratio, and the recipe refuses a design where that is not a whole number of unit currents.
+The recipe is ``blocks/pulsegen/pulsegen_spike.tcl`` and the design choices are in ``blocks/pulsegen/design.tcl``. wellsizer first reads the core's sizes for the pair (Nx 8, its 1 kohm base resistors, the phase offset) and its critical currents, and takes from the core's characterisation the rppd figures at 1 um width (the width of the core's base resistors) and the MIM figures. It characterises only one decoupling unit (127.8 fF) at the typical corner. The equations then set the resistors, the unit counts, the reference copies and the driver chain. R1 is VT ln(128/8) over the unit current, R2 is VP over it, and R3 and R4 divide RAIL by 4/3 at 10 uA. The reference current is the rest current (0.3 mA) over the mirror ratio, and the recipe refuses a design where that is not a whole number of unit currents.
 
 The tail's headroom is checked next, at each corner of the limits file with VREG at the low end of its band (1.455 V). One device of the pair carries the window's top current (24 mA) from the lower base bias through its 1 kohm resistor, which gives the emitter's voltage. The tail beside it mirrors the same current, and its VCE is swept down to where its current falls 5 % below the straight line through its currents at 0.6 V and 1 V. That line, rather than one current, is the reference because self-heating tilts the active region by about 14 % per volt. The same runs at 27 C and at -40 C and 85 C give the emitter's voltage that the testbench holds TAIL at.
 

@@ -3,8 +3,7 @@
 namespace eval ::pulsegen_spike {
     variable choices {
         supply clock_frequency spike_peak_current spike_t0 spike_reference_temperature spike_rest_current
-        spike_window phase_offset base_resistance pair_current
-        spike_tail_units spike_diode_units ptat_few_units ptat_many_units ptat_unit_current
+        spike_window spike_tail_units spike_diode_units ptat_few_units ptat_many_units ptat_unit_current
         rail_voltage rail_gain rail_divider_current spike_node_capacitance spike_speedup_share
         driver_width driver_taper switch_width decoupling supply_band
     }
@@ -81,12 +80,15 @@ proc ::pulsegen_spike::fingers {width finger} {
     return [expr {max(1, int(ceil($width / $finger - 1e-9)))}]
 }
 
-# Capacitance of one decoupling unit and the rppd and MIM figures, at typical
-proc ::pulsegen_spike::characterise {design limits folder} {
+# The rppd and MIM figures come from the core's characterisation, whose base
+# resistors have the width ours have; only one decoupling unit is run here
+proc ::pulsegen_spike::characterise {design limits core folder} {
     variable devices
+    if {abs([dict get $core base_res_w] / [dict get $devices res_w] - 1.0) > 1e-9} {
+        fail "the core characterised rppd at [wellsizer::devices::um [dict get $core base_res_w]],\
+            not at the [wellsizer::devices::um [dict get $devices res_w]] this cell draws"
+    }
     set corner [wellsizer::limits::corner $limits typical]
-    set figures [wellsizer::devices::characterise $corner [dict get $design supply] \
-        [dict create res [dict get $devices res_w]] 1e9 [file join $folder passives]]
     set deck [string map [list @corner [wellsizer::spice::corner_lines $corner] @voltage [dict get $design rail_voltage] \
         @width [wellsizer::devices::um [dict get $devices decap_w]] @length [wellsizer::devices::um [dict get $devices decap_l]]] {* wellsizer decoupling unit
 @corner
@@ -100,7 +102,9 @@ print decap_unit
 .endc
 .end}]
     set output [wellsizer::spice::run [file join $folder decap] $deck]
-    return [dict merge $figures [wellsizer::spice::values $output decap_unit "decoupling unit"]]
+    return [dict merge [dict create res_short [dict get $core device_base_short] res_long [dict get $core device_base_long] \
+        mim_large [dict get $core device_mim_large] mim_small [dict get $core device_mim_small]] \
+        [wellsizer::spice::values $output decap_unit "decoupling unit"]]
 }
 
 # Every size from the design and the figures; the node capacitance, its
@@ -154,9 +158,7 @@ proc ::pulsegen_spike::equations {design figures core} {
     set gain [dict get $design rail_gain]
     set total [expr {[dict get $design rail_voltage] / [dict get $design rail_divider_current]}]
     dict set sizes rail_gain $gain
-    dict set sizes rail_res_scale 1.0
     foreach {key ohms} [list ptat_res [expr {$delta / $unit}] \
-            rail_res [expr {[dict get $design rail_voltage] / $gain / $unit}] \
             divider_top [expr {$total * (1.0 - 1.0 / $gain)}] divider_bottom [expr {$total / $gain}]] {
         lassign [wellsizer::devices::poly_length [dict get $figures res_short] [dict get $figures res_long] $ohms] length drawn
         dict set sizes ${key}_l $length
@@ -164,6 +166,7 @@ proc ::pulsegen_spike::equations {design figures core} {
     }
     dict set sizes ptat_res_w [dict get $devices res_w]
     dict set sizes rail_res_w [dict get $devices res_w]
+    set sizes [rail_resistor $sizes 1.0]
 
     # regulators
     dict set sizes pass_ng [fingers [dict get $devices pass_w] [dict get $devices finger]]
@@ -341,21 +344,21 @@ proc ::pulsegen_spike::stage {sizes command folder} {
     return [file normalize [wellsizer::xschem::netlist [file join $folder pulsegen_spike_tb_spike.sch] $folder 1]]
 }
 
-# Spike runs: {corner duty seed} each, in run folders of their own.
-# Returns one record each: {corner temp duty seed figures}, the figures
-# holding the measured ones and the values the deck prints.
-proc ::pulsegen_spike::spike_runs {bench plan folder} {
+# Spike runs: {bench corner duty seed} each, all in one batch and in run
+# folders of their own. Returns one record each: {corner temp duty seed
+# figures}, the figures holding the measured ones and the values the deck prints.
+proc ::pulsegen_spike::spike_runs {plan folder} {
     set runs {}
     set number 0
     foreach item $plan {
-        lassign $item corner duty seed
+        lassign $item bench corner duty seed
         set run [file join $folder [format %02d-%s-%s%s [incr number] [dict get $corner name] \
             [expr {$duty == 0 ? "sine" : "duty$duty"}] [expr {$seed eq "" ? "" : "-seed$seed"}]]]
         lappend runs $run $run [bench_deck $bench $corner $duty $seed]
     }
     set records {}
     foreach item $plan {run output} [wellsizer::spice::batch $runs] {
-        lassign $item corner duty seed
+        lassign $item bench corner duty seed
         set where [format "the spike run at %s (%s%s)" [dict get $corner name] \
             [expr {$duty == 0 ? "sine clock" : "duty $duty"}] [expr {$seed eq "" ? "" : ", sample $seed"}]]
         set values [wellsizer::spice::values $output {rail_v supply_ua gate_high} $where]
@@ -390,10 +393,7 @@ proc ::pulsegen_spike::size_driver {sizes command folder} {
         set bench [stage $trial $command [file join $folder driver [incr number]]]
         lappend plan $step $bench
     }
-    set runs {}
-    foreach {step bench} $plan {
-        lappend runs [lindex [spike_runs $bench [list [list $slow_cold 0 ""]] [file join $folder driver runs-$step]] 0]
-    }
+    set runs [spike_runs [lmap {step bench} $plan {list $bench $slow_cold 0 ""}] [file join $folder driver runs]]
     set results {}
     puts [format "%-28s %10s %10s" "driver PMOS at slow_cold" "I0 mA" "t0 ps"]
     foreach {step bench} $plan record $runs {
@@ -433,12 +433,12 @@ proc ::pulsegen_spike::calibrate {sizes limits command folder} {
         lappend trials [capacitors $stepped]
         set stepped [dict replace $sizes spike_node_capacitance [expr {[dict get $sizes spike_node_capacitance] * 1.1}]]
         lappend trials [capacitors $stepped]
-        set records {}
+        set plan {}
         set number 0
         foreach trial $trials {
-            set bench [stage $trial $command [file join $folder calibration $round-[incr number]]]
-            lappend records [lindex [spike_runs $bench [list [list $typical 0 ""]] [file join $folder calibration runs-$round-$number]] 0]
+            lappend plan [list [stage $trial $command [file join $folder calibration $round-[incr number]]] $typical 0 ""]
         }
+        set records [spike_runs $plan [file join $folder calibration runs-$round]]
         lassign [lmap record $records {dict get $record figures}] here share_step node_step
         set i0 [dict get $here i0_ma]
         set ctail [dict get $here ctail_pf]
@@ -659,8 +659,8 @@ proc ::pulsegen_spike::size {design limits folder command} {
         fail "the core's sizes are needed first, for its critical currents and the pair"
     }
     set core [dict get $::wellsizer::sized pulsegen_core]
-    puts "pulsegen_spike: characterising the devices at typical"
-    set figures [characterise $design $limits $folder]
+    puts "pulsegen_spike: characterising a decoupling unit at typical"
+    set figures [characterise $design $limits $core $folder]
     set sizes [equations $design $figures $core]
     dict set sizes supply_band [dict get $design supply_band]
     lassign [headroom $sizes $limits $folder] sizes headroom
@@ -675,15 +675,15 @@ proc ::pulsegen_spike::size {design limits folder command} {
     set plan {}
     foreach corner [corners $limits] {
         foreach duty $duties {
-            lappend plan [list $corner $duty ""]
+            lappend plan [list $bench $corner $duty ""]
         }
     }
     set typical [wellsizer::limits::corner $limits typical]
     for {set seed 1} {$seed <= $samples} {incr seed} {
-        lappend plan [list $typical 0 $seed]
+        lappend plan [list $bench $typical 0 $seed]
     }
     puts "pulsegen_spike: running the spike bench, [llength $plan] runs"
-    set records [spike_runs $bench $plan [file join $folder spike]]
+    set records [spike_runs $plan [file join $folder spike]]
     spike_report $records
     set sampled [lmap record $records {expr {[dict get $record seed] ne "" ? $record : [continue]}}]
     puts ""
