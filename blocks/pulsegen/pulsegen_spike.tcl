@@ -532,24 +532,27 @@ proc ::pulsegen_spike::spike_budgets {sizes records limits core headroom} {
     }
 
     # duty, at each corner of the limits file
+    set middle_duty 0.5
+    set side_duties {0.4 0.6}
+    set label [format "at %s duty against %g %%" \
+        [join [lmap duty $side_duties {format "%g %%" [expr {100.0 * $duty}]}] " and "] [expr {100.0 * $middle_duty}]]
     foreach name $names {
         set at {}
         foreach record [select $records [list $name] 0] {
             dict set at [format %g [dict get $record duty]] [dict get $record figures]
         }
-        foreach duty {0.4 0.5 0.6} {
+        foreach duty [lsort -real [concat $side_duties $middle_duty]] {
             if {![dict exists $at $duty]} {
                 fail "no spike run at $name with duty $duty"
             }
         }
         foreach figure {i0_ma t0_ps} {
-            set middle [dict get $at 0.5 $figure]
+            set middle [dict get $at $middle_duty $figure]
             set worst 0.0
-            foreach duty {0.4 0.6} {
+            foreach duty $side_duties {
                 set worst [expr {max($worst, abs([dict get $at $duty $figure] / $middle - 1.0))}]
             }
-            lappend list [list "$figure at 40 % and 60 % duty against 50 % at $name" \
-                [expr {max($worst, 1e-6)}] $duty_tolerance max {}]
+            lappend list [list "$figure $label at $name" [expr {max($worst, 1e-6)}] $duty_tolerance max {}]
         }
     }
 
@@ -649,12 +652,27 @@ proc ::pulsegen_spike::spike_figures {records} {
     return $figures
 }
 
+# The final bench's runs: every corner at every clock, then the samples at
+# typical on the sine clock
+proc ::pulsegen_spike::run_plan {bench limits} {
+    variable samples
+    variable duties
+    set plan {}
+    foreach corner [corners $limits] {
+        foreach duty $duties {
+            lappend plan [list $bench $corner $duty ""]
+        }
+    }
+    set typical [wellsizer::limits::corner $limits typical]
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        lappend plan [list $bench $typical 0 $seed]
+    }
+    return $plan
+}
+
 # Characterise, size the driver at slow and cold, calibrate at typical, run
 # the spike bench at every corner, clock and sample, and check the budgets
 proc ::pulsegen_spike::size {design limits folder command} {
-    variable samples
-    variable duties
-    variable slow_cold
     if {![info exists ::wellsizer::sized] || ![dict exists $::wellsizer::sized pulsegen_core]} {
         fail "the core's sizes are needed first, for its critical currents and the pair"
     }
@@ -672,16 +690,7 @@ proc ::pulsegen_spike::size {design limits folder command} {
 
     set bench [stage $sizes $command [file join $folder final]]
     set sizes [bias_currents $sizes $bench $limits $folder]
-    set plan {}
-    foreach corner [corners $limits] {
-        foreach duty $duties {
-            lappend plan [list $bench $corner $duty ""]
-        }
-    }
-    set typical [wellsizer::limits::corner $limits typical]
-    for {set seed 1} {$seed <= $samples} {incr seed} {
-        lappend plan [list $bench $typical 0 $seed]
-    }
+    set plan [run_plan $bench $limits]
     puts "pulsegen_spike: running the spike bench, [llength $plan] runs"
     set records [spike_runs $plan [file join $folder spike]]
     spike_report $records

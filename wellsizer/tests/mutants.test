@@ -48,8 +48,32 @@ test mutants-1.4 {the hot and cold corners' critical currents exchanged are caug
     mutant corners_swapped {-file pulsegen.test -match pulsegen-3.*}
 } -match glob -result {1 1 {* passed, [1-9]* failed*}}
 
+# The spike path's run plan, kept figures, headroom deck and printed labels
+# on recorded figures, without a sizing
+set spike_tests {-file pulsegen_spike.test -match pulsegen_spike-7.*}
+
+test mutants-1.5 {the unpatched copy passes the spike path's fast tests} -body {
+    mutant unpatched $spike_tests
+} -match glob -result {1 0 {7 passed, 0 failed*}}
+
+test mutants-1.6 {per-corner figures kept from the 60 % duty run instead of the sine are caught} -body {
+    mutant figures_sixty_duty {-file pulsegen_spike.test -match {pulsegen_spike-7.2 pulsegen_spike-7.3}}
+} -match glob -result {1 1 {* passed, [1-9]* failed*}}
+
+test mutants-1.7 {the headroom deck's temperature less 273.15 instead of plus is caught} -body {
+    mutant headroom_kelvin_sign {-file pulsegen_spike.test -match pulsegen_spike-7.4}
+} -match glob -result {1 1 {* passed, [1-9]* failed*}}
+
+test mutants-1.8 {the samples run on a 100 % square clock instead of the sine are caught} -body {
+    mutant samples_full_duty {-file pulsegen_spike.test -match pulsegen_spike-7.1}
+} -match glob -result {1 1 {* passed, [1-9]* failed*}}
+
+test mutants-1.9 {a duty row labelled 80 % for the 40 % run is caught} -body {
+    mutant duty_label_doubled {-file pulsegen_spike.test -match {pulsegen_spike-7.5 pulsegen_spike-7.6}}
+} -match glob -result {1 1 {* passed, [1-9]* failed*}}
+
 test mutants-2.1 {every patch in tests/mutants has a test here} -body {
     lsort [lmap path [glob -directory [file join $root tests mutants] *.patch] {file rootname [file tail $path]}]
-} -result {corners_swapped ft_one_off loss_least settle_divided}
+} -result {corners_swapped duty_label_doubled figures_sixty_duty ft_one_off headroom_kelvin_sign loss_least samples_full_duty settle_divided}
 
 cleanupTests

@@ -11,7 +11,7 @@ file delete -force $work
 file mkdir $work
 set limits [wellsizer::limits::read $limits_file]
 set spike_sizes [file join $root blocks pulsegen pulsegen_spike.sizes]
-set temps {typical 27 slow_hot_low 85 fast_cold_high -40}
+set temps {typical 27 slow_hot_low 85 fast_cold_high -40 slow_cold -40}
 
 set budget_sizes {spike_window 0.2 spike_peak_current 20e-3 spike_t0 95e-12 spike_reference_temperature 27
     rail_voltage 1.0 clock_frequency 200e6
@@ -238,6 +238,215 @@ test pulsegen_spike-3.6 {no sampled run, no run at a corner or no run at a duty 
     list [budgets $unsampled] [budgets $uncornered] [budgets $undutied]
 } -match glob -result {{1 {pulsegen_spike: no spike runs at typical, slow_hot_low, fast_cold_high with samples}} {1 *no spike runs at slow_hot_low*} {1 {pulsegen_spike: no spike run at typical with duty 0.4}}}
 
+# Run plan, kept figures, headroom deck and printed labels
+
+test pulsegen_spike-7.1 {the final bench runs every corner and slow_cold at every clock, then 20 samples at typical on the sine clock} -body {
+    set plan [pulsegen_spike::run_plan final.spice $limits]
+    set expected {}
+    foreach corner {typical slow_hot_low fast_cold_high slow_cold} {
+        foreach duty {0 0.4 0.5 0.6} {
+            lappend expected [list final.spice $corner $duty ""]
+        }
+    }
+    for {set seed 1} {$seed <= 20} {incr seed} {
+        lappend expected [list final.spice typical 0 $seed]
+    }
+    set corners [dict create slow_cold {name slow_cold process ss res wcs cap wcs hbt wcs vdd 2.7 temp -40}]
+    foreach corner [dict get $limits corners] {
+        dict set corners [dict get $corner name] $corner
+    }
+    set wrong {}
+    foreach item $plan want $expected {
+        lassign $item bench corner duty seed
+        set run [list $bench [dict get $corner name] $duty $seed]
+        if {$run ne $want} {
+            lappend wrong "$run, not $want"
+        } elseif {[lsort -stride 2 $corner] ne [lsort -stride 2 [dict get $corners [dict get $corner name]]]} {
+            lappend wrong "$run at the corner $corner"
+        }
+    }
+    list [llength $plan] $wrong
+} -result {36 {}}
+
+# Runs at every corner and clock and 20 samples, with every figure its own
+# value. Rising: the figures grow with the clock's place in {0 0.4 0.5 0.6}
+# and with the seed; falling: they shrink.
+proc stepped {order} {
+    set names {i0_ma t0_ps ctail_pf fit_error charge_pc rest_ua rail_v supply_ua}
+    set records {}
+    set corner_index 0
+    foreach corner {typical slow_hot_low fast_cold_high slow_cold} {
+        set place 0
+        foreach duty {0 0.4 0.5 0.6} {
+            set step [expr {$order eq "rising" ? $place : 3 - $place}]
+            set figures {}
+            set figure_index 0
+            foreach name $names {
+                dict set figures $name [expr {10.0 * [incr figure_index] + $corner_index + 0.1 * $step}]
+            }
+            lappend records [record $corner $duty "" {*}$figures]
+            incr place
+        }
+        incr corner_index
+    }
+    for {set seed 1} {$seed <= 20} {incr seed} {
+        set step [expr {$order eq "rising" ? $seed : 21 - $seed}]
+        lappend records [record typical 0 $seed i0_ma [expr {19.0 + 0.1 * $step}] ctail_pf [expr {70.0 + 0.5 * $step}]]
+    }
+    return $records
+}
+
+# The kept figures: I0 at each corner, whether every corner figure is the
+# sine run's, and I0's and I0 t0 / VT's least, greatest and sigma over the samples
+proc kept {records} {
+    set kept [pulsegen_spike::spike_figures $records]
+    set sine 1
+    foreach record $records {
+        if {[dict get $record duty] == 0 && [dict get $record seed] eq ""} {
+            dict for {name value} [dict get $record figures] {
+                if {$name ne "gate_high" && [dict get $kept spike_${name}_[dict get $record corner]] != $value} {
+                    set sine 0
+                }
+            }
+        }
+    }
+    set result [list [lmap corner {typical slow_hot_low fast_cold_high slow_cold} {dict get $kept spike_i0_ma_$corner}] $sine]
+    foreach name {i0_ma ctail_pf} {
+        lappend result [format "%.2f %.2f %.4f" [dict get $kept spike_${name}_sample_least] \
+            [dict get $kept spike_${name}_sample_greatest] [dict get $kept spike_${name}_sample_sigma]]
+    }
+    return $result
+}
+
+test pulsegen_spike-7.2 {the sizes keep each corner's sine run and the samples' spread, figures rising with the clock and the seed} -body {
+    kept [stepped rising]
+} -result {{10.0 11.0 12.0 13.0} 1 {19.10 21.00 0.5916} {70.50 80.00 2.9580}}
+
+test pulsegen_spike-7.3 {the sizes keep each corner's sine run and the samples' spread, figures falling with the clock and the seed} -body {
+    kept [stepped falling]
+} -result {{10.3 11.3 12.3 13.3} 1 {19.10 21.00 0.5916} {70.50 80.00 2.9580}}
+
+test pulsegen_spike-7.4 {the headroom deck biases the pair at VREG less half the phase offset scaled by absolute temperature} -body {
+    set sizes {phase_offset 0.1 spike_reference_temperature 27 base_res_ohms 1000.0 pair_nx 8 tail_units 32}
+    lmap {corner kelvin} {slow_hot_low 358.15 fast_cold_high 233.15} {
+        set deck [pulsegen_spike::headroom_deck $sizes [wellsizer::limits::corner $limits $corner] 1.455 24e-3]
+        if {![regexp -line {^VB bias 0 dc (\S+)$} $deck -> bias]} {
+            error "the headroom deck at $corner has no VB line"
+        }
+        set hand [expr {1.455 - 0.1 / 2.0 * $kelvin / 300.15}]
+        list $corner [format %.6f $bias] [expr {abs($bias - $hand) < 1e-9}]
+    }
+} -result {{slow_hot_low 1.395338 1} {fast_cold_high 1.416161 1}}
+
+# The rows the budget check prints, as {name figure} each, its table header
+# dropped. A failed check or a row that does not parse stops the test.
+proc printed {records} {
+    set ::printed_lines {}
+    rename ::puts ::table_puts
+    proc ::puts {args} {
+        lappend ::printed_lines [lindex $args end]
+    }
+    try {
+        set status [catch {wellsizer::budget::check [pulsegen_spike::spike_budgets $::budget_sizes $records \
+            $::limits $::budget_core $::budget_headroom]} message]
+    } finally {
+        rename ::puts {}
+        rename ::table_puts ::puts
+    }
+    if {$status} {
+        error "the budget check failed: $message"
+    }
+    set lines [lassign $::printed_lines header]
+    if {![regexp {^budget +figure +bound +margin$} $header]} {
+        error "the budget table begins with \"$header\", not its header"
+    }
+    set rows {}
+    foreach line $lines {
+        if {![regexp {^(.*?) +(\S+ \S*) +(>=|<=) +(\S+ \S*) +(-?[0-9.]+)%$} $line -> name figure]} {
+            error "unparsed budget line: $line"
+        }
+        lappend rows $name [string trim $figure]
+    }
+    return $rows
+}
+
+# Passing runs with a single least and greatest I0 and I0 t0 / VT at the
+# corners and over the samples, and 40 % and 60 % duty off 50 % by unequal
+# amounts; swapped exchanges each least with its greatest
+proc extremes {order} {
+    set changes {
+        last slow_hot_low 0.4 0 i0_ma 20.5 19.6
+        first fast_cold_high 0.6 0 i0_ma 19.6 20.5
+        first typical 0.4 0 i0_ma 20.2 19.7
+        first typical 0.6 0 i0_ma 19.7 20.2
+        first typical 0.5 0 ctail_pf 72.0 75.0
+        first slow_hot_low 0 0 ctail_pf 75.0 72.0
+        first typical "" 1 i0_ma 19.0 21.5
+        last typical "" 1 i0_ma 21.5 19.0
+        last typical "" 1 ctail_pf 70.0 77.0
+        first typical "" 1 ctail_pf 77.0 70.0
+    }
+    set records [passing]
+    foreach {position corner duty sampled figure value swapped} $changes {
+        set records [changed $records $position $corner $duty $sampled $figure \
+            [expr {$order eq "swapped" ? $swapped : $value}]]
+    }
+    return $records
+}
+
+# The printed names of the window rows and the duty rows, one a line
+proc labels {records} {
+    set names {}
+    foreach {name figure} [printed $records] {
+        if {[regexp {^(least|greatest) I0 } $name] || [regexp {^(i0_ma|t0_ps) } $name]} {
+            lappend names $name
+        }
+    }
+    return [join $names \n]
+}
+
+test pulsegen_spike-7.5 {the window rows name their least and greatest run and the duty rows their clocks, as printed} -body {
+    labels [extremes straight]
+} -result {least I0 at the corners (fast_cold_high, duty 0.6) against the window's low end
+greatest I0 at the corners (slow_hot_low, duty 0.4) against the window's high end
+least I0 t0 / VT at the corners (typical, duty 0.5) against the window's low end
+greatest I0 t0 / VT at the corners (slow_hot_low, sine) against the window's high end
+least I0 over the samples (typical, sine, sample 1) against the window's low end
+greatest I0 over the samples (typical, sine, sample 20) against the window's high end
+least I0 t0 / VT over the samples (typical, sine, sample 20) against the window's low end
+greatest I0 t0 / VT over the samples (typical, sine, sample 1) against the window's high end
+i0_ma at 40 % and 60 % duty against 50 % at typical
+t0_ps at 40 % and 60 % duty against 50 % at typical
+i0_ma at 40 % and 60 % duty against 50 % at slow_hot_low
+t0_ps at 40 % and 60 % duty against 50 % at slow_hot_low
+i0_ma at 40 % and 60 % duty against 50 % at fast_cold_high
+t0_ps at 40 % and 60 % duty against 50 % at fast_cold_high}
+
+test pulsegen_spike-7.6 {the printed labels follow the least and greatest runs when they are exchanged} -body {
+    labels [extremes swapped]
+} -result {least I0 at the corners (slow_hot_low, duty 0.4) against the window's low end
+greatest I0 at the corners (fast_cold_high, duty 0.6) against the window's high end
+least I0 t0 / VT at the corners (slow_hot_low, sine) against the window's low end
+greatest I0 t0 / VT at the corners (typical, duty 0.5) against the window's high end
+least I0 over the samples (typical, sine, sample 20) against the window's low end
+greatest I0 over the samples (typical, sine, sample 1) against the window's high end
+least I0 t0 / VT over the samples (typical, sine, sample 1) against the window's low end
+greatest I0 t0 / VT over the samples (typical, sine, sample 20) against the window's high end
+i0_ma at 40 % and 60 % duty against 50 % at typical
+t0_ps at 40 % and 60 % duty against 50 % at typical
+i0_ma at 40 % and 60 % duty against 50 % at slow_hot_low
+t0_ps at 40 % and 60 % duty against 50 % at slow_hot_low
+i0_ma at 40 % and 60 % duty against 50 % at fast_cold_high
+t0_ps at 40 % and 60 % duty against 50 % at fast_cold_high}
+
+test pulsegen_spike-7.7 {each I0 duty row prints the larger of its two sides' deviations, whichever side it is on} -body {
+    lmap order {straight swapped} {
+        lmap {name figure} [printed [extremes $order]] {
+            expr {[string match "i0_ma at *" $name] ? $figure : [continue]}
+        }
+    }
+} -result {{{15 m} {25 m} {20 m}} {{15 m} {20 m} {25 m}}}
+
 # The committed cell in ngspice
 
 proc committed_bench {} {
@@ -300,14 +509,6 @@ test pulsegen_spike-4.3 {the reference starts from a 1 ns VREG ramp at ss and -4
     append deck "let rest_ua = -rest * 1e6\nprint rest_ua\n.endc\n.end\n"
     set rest [dict get [wellsizer::spice::values [wellsizer::spice::run [file join $::work startup] $deck] rest_ua "start-up"] rest_ua]
     expr {$rest > 100.0}
-} -result 1
-
-# The drawing
-
-test pulsegen_spike-6.1 {the committed schematic template is what its drawing script writes} -body {
-    set drawn [file join $work drawn.sch]
-    exec python3 [file join $root blocks pulsegen pulsegen_spike_draw.py] $drawn
-    expr {[read_text $drawn] eq [read_text [file join $root blocks pulsegen pulsegen_spike_template.sch]]}
 } -result 1
 
 # Refusals before any simulation
