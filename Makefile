@@ -8,7 +8,15 @@ export WELLSIZER_JOBS ?= 2
 
 WELLSIZER := tclsh wellsizer/wellsizer
 BLOCK := blocks/pulsegen
-CORE_SIZES := $(BLOCK)/pulsegen_core.sizes
+
+# Where the sizes and views are written. `make` writes them into the block,
+# where they are committed. The sign-off build writes them into build/fresh
+# and leaves the committed files alone, so that signoff compares the two.
+OUT := $(BLOCK)
+SIZES := $(OUT)
+WORK := build/wellsizer/pulsegen
+FRESH := build/fresh
+
 CORE_SCH := build/pulsegen/pulsegen_core.spice
 CORE_GDS := build/layout/pulsegen_core.gds
 CORE_PEX := build/pex/pulsegen_core.spice
@@ -20,46 +28,60 @@ SIZING := size
 
 .PHONY: all size views layout extract redraw bench test unit signoff clean
 
-all: extract bench
+all: extract
+	$(run_benches)
 
 size:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	$(WELLSIZER) size pulsegen
+	$(WELLSIZER) size pulsegen -out $(OUT) -work $(WORK)
 
 views: $(SIZING)
-	$(WELLSIZER) views pulsegen
+	python3 $(BLOCK)/pulsegen_spike_draw.py $(OUT)/pulsegen_spike_template.sch
+	$(WELLSIZER) views pulsegen -sizes $(SIZES) -out $(OUT) -work $(WORK)
 
 layout: views
 	mkdir -p build/layout
-	klayout -zz -r $(BLOCK)/pulsegen_core_layout.py -rd sizes=$(CORE_SIZES) -rd out=$(CORE_GDS)
+	klayout -zz -r $(BLOCK)/pulsegen_core_layout.py -rd sizes=$(SIZES)/pulsegen_core.sizes -rd out=$(CORE_GDS)
 
 extract: layout
 	mkdir -p build/pex
-	tclsh $(BLOCK)/pulsegen_core_pex.tcl $(CORE_GDS) $(CORE_PEX) $(CORE_SCH) $(CORE_SIZES)
+	tclsh $(BLOCK)/pulsegen_core_pex.tcl $(CORE_GDS) $(CORE_PEX) $(CORE_SCH) $(SIZES)/pulsegen_core.sizes
 
 redraw:
 	$(MAKE) extract SIZING=
 
-# the core's pulse bench at the typical corner, on the schematic
-bench: views
-	rm -rf $(CORE_BENCH)
-	mkdir -p $(CORE_BENCH)
-	cp build/pulsegen/pulsegen_core_tb_pulse.spice build/pulsegen/pulsegen_core_inductor3.lib $(CORE_BENCH)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(CORE_BENCH)
-	cd $(CORE_BENCH) && ngspice -b pulsegen_core_tb_pulse.spice > ngspice.log 2>&1
-	@echo "core_pulse at typical, schematic, TAIL from the stand-in spike:"
-	@$(WELLSIZER) measure pulse $(CORE_BENCH)
-	rm -rf $(SPIKE_BENCH)
-	mkdir -p $(SPIKE_BENCH)
-	cp build/pulsegen/pulsegen_spike_tb_spike.spice $(SPIKE_BENCH)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SPIKE_BENCH)
-	cd $(SPIKE_BENCH) && ngspice -b pulsegen_spike_tb_spike.spice > ngspice.log 2>&1
-	@echo "spike at typical, schematic, sine clock:"
-	@$(WELLSIZER) measure spike $(SPIKE_BENCH)
+# The core's pulse bench and the spike bench at the typical corner, on the
+# schematics netlisted from the committed sizes
+bench:
+	$(MAKE) views SIZING= SIZES=$(BLOCK) OUT=build/views
+	$(run_benches)
 
-signoff: extract
+define run_benches
+rm -rf $(CORE_BENCH)
+mkdir -p $(CORE_BENCH)
+cp build/pulsegen/pulsegen_core_tb_pulse.spice build/pulsegen/pulsegen_core_inductor3.lib $(CORE_BENCH)
+cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(CORE_BENCH)
+cd $(CORE_BENCH) && ngspice -b pulsegen_core_tb_pulse.spice > ngspice.log 2>&1
+@echo "core_pulse at typical, schematic, TAIL from the stand-in spike:"
+@$(WELLSIZER) measure pulse $(CORE_BENCH)
+rm -rf $(SPIKE_BENCH)
+mkdir -p $(SPIKE_BENCH)
+cp build/pulsegen/pulsegen_spike_tb_spike.spice $(SPIKE_BENCH)
+cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SPIKE_BENCH)
+cd $(SPIKE_BENCH) && ngspice -b pulsegen_spike_tb_spike.spice > ngspice.log 2>&1
+@echo "spike at typical, schematic, sine clock:"
+@$(WELLSIZER) measure spike $(SPIKE_BENCH)
+endef
+
+# A fresh sizing, views, layout and extraction under build/, then the
+# sign-off run, whose [[rebuilt]] entries compare the committed files with
+# the fresh ones
+signoff:
+	rm -rf $(FRESH)
+	$(MAKE) extract OUT=$(FRESH) WORK=$(FRESH)/runs
 	signoff run signoff/pulsegen.toml
 
+# The tests read the fresh sizing that `make signoff` left in build/fresh
 unit:
 	tclsh wellsizer/tests/all.tcl
 

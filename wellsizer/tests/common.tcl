@@ -11,6 +11,18 @@ set limits_file [file join $root signoff pulsegen.limits.toml]
 set design_file [file join $root blocks pulsegen design.tcl]
 set committed_sizes [file join $root blocks pulsegen pulsegen_core.sizes]
 
+# The sizing, views and run folders that `make signoff` wrote, read by the
+# tests instead of sizing again
+set fresh [file join $root build fresh]
+
+proc fresh_file {args} {
+    set path [file join $::fresh {*}$args]
+    if {![file exists $path]} {
+        error "no $path: the tests read the fresh sizing of `make signoff` (run `make test`)"
+    }
+    return $path
+}
+
 proc read_text {path} {
     set channel [open $path]
     set text [read $channel]

@@ -14,28 +14,16 @@ proc corner_names {} {
     lmap corner [dict get $::limits corners] {dict get $corner name}
 }
 
-# Fresh sizing and views
+# The fresh sizing
 
-# The whole command into folders of this file's own, once; every test below
-# compares with this run, not with the committed sizes
-set fresh [file join $work fresh]
-set sizes_file [file join $fresh sizes pulsegen_core.sizes]
-set model_file [file join $fresh views pulsegen_core_inductor3.lib]
-set netlist_file [file join $fresh build pulsegen_core.spice]
-# The spike path is left to its own tests, and its committed sizes stand
-# beside the fresh core's for the views
-lassign [wellsizer size pulsegen -cells pulsegen_core -out [file join $fresh sizes] -work [file join $fresh runs]] fresh_status fresh_output
-if {!$fresh_status} {
-    file copy -force [file join $root blocks pulsegen pulsegen_spike.sizes] [file join $fresh sizes]
-    lassign [wellsizer views pulsegen -sizes [file join $fresh sizes] -out [file join $fresh views] \
-        -build [file join $fresh build] -work [file join $fresh runs]] fresh_status views_output
-    append fresh_output \n $views_output
-}
+# Every test below reads the sizes, views and run folders that `make
+# signoff` wrote into build/fresh, and the netlists it wrote into
+# build/pulsegen, rather than sizing the core again
+set sizes_file [fresh_file pulsegen_core.sizes]
+set model_file [fresh_file pulsegen_core_inductor3.lib]
+set netlist_file [file join $root build pulsegen pulsegen_core.spice]
 
 proc fresh {} {
-    if {$::fresh_status} {
-        error "the fresh sizing failed: $::fresh_output"
-    }
     return [wellsizer::sizes::read $::sizes_file]
 }
 
@@ -79,21 +67,15 @@ proc typical {} {
     wellsizer::limits::corner $::limits typical
 }
 
-test pulsegen-1.1 {the fresh sizing and views exit 0} -body {
-    list $fresh_status [file exists $sizes_file] [file exists $netlist_file]
-} -result {0 1 1}
-
-test pulsegen-1.2 {the committed sizes are what the sizing gives now} -body {
-    set now [fresh]
-    set committed [wellsizer::sizes::read $committed_sizes]
-    set differ {}
-    dict for {key value} $now {
-        if {![dict exists $committed $key] || abs($value - [dict get $committed $key]) > 1e-6 * abs($value)} {
-            lappend differ $key
-        }
+# A netlist left in build/pulsegen by an earlier `make` of other sizes would
+# give every second simulation below the wrong core
+test pulsegen-1.1 {the netlist read here carries the fresh sizes' quench resistor} -body {
+    set sizes [fresh]
+    if {![regexp -line {^XR1 CP CN VSS rppd w=(\S+) l=(\S+) } [read_text $netlist_file] -> width length]} {
+        error "no quench resistor XR1 across CP and CN in $netlist_file"
     }
-    list [lsort [dict keys $now]] $differ
-} -result [list [lsort [dict keys [wellsizer::sizes::read $committed_sizes]]] {}]
+    list [expr {$width == [dict get $sizes quench_w]}] [expr {$length == [dict get $sizes quench_l]}]
+} -result {1 1}
 
 # Second simulations of the sized core
 

@@ -8,9 +8,15 @@ On a fresh machine of the project's kind (ngspice, xschem, KLayout, Magic, netge
 
     make        # sizes the core and the spike path, prints each budget with its margin, writes the views,
                 # draws and extracts the core's layout, and runs both cells' testbenches at the typical corner
-    make test   # the above, then `signoff run signoff/pulsegen.toml` and the tool's tests
+    make test   # sizes and draws again under build/, runs `signoff run signoff/pulsegen.toml`, then the tool's tests
 
-`.ci/run` installs the Debian packages that the build uses and calls `make test`. `make bench` runs the core's pulse testbench and the spike testbench alone at the typical corner, and `make redraw` remakes the views, the layout and the extraction from the committed sizes without sizing again (the quench fault's build uses it).
+`make` writes the sizes files and the generated views (schematics, symbols, testbenches, the inductor model and the spike path's drawn template) into `blocks/pulsegen/`, where they are committed, so a designer updates the committed files with it. Everything else it makes goes under `build/`: the netlists in `build/pulsegen/`, the layout in `build/layout/`, the extracted netlist in `build/pex/`, the run folders in `build/wellsizer/` and the testbench runs in `build/bench/`.
+
+`make test` leaves the checkout as it was. It sizes and writes the views into `build/fresh/` (run folders in `build/fresh/runs/`), draws and extracts from those sizes, and then runs `signoff run signoff/pulsegen.toml`, whose `[[rebuilt]]` entries compare every committed generated file with the one just written into `build/fresh/`. A committed view that no longer follows from the design and the recipes therefore fails the sign-off run. The tool's tests then read that same fresh sizing and its run folders rather than sizing again, and write their own files under `build/tests/`. `make signoff` is the first half of this, and `make unit` the tests alone, on what `make signoff` left in `build/fresh/`.
+
+`.ci/run` installs the Debian packages that the build uses, calls `make test`, prints how long it took, and fails when the checkout was changed. `make bench` runs the core's pulse testbench and the spike testbench at the typical corner on the views of the committed sizes, without sizing (the views go to `build/views/`). `make redraw` remakes the views, the layout and the extraction from the committed sizes without sizing again (the quench fault's build uses it).
+
+Every committed generated file must come out byte for byte the same in any folder and on any run, because `[[rebuilt]]` compares them exactly. xschem writes the absolute path of each schematic into its netlists, so netlists are never committed.
 
 ## Tools the project needs
 
@@ -36,7 +42,7 @@ Only a run of `signoff run signoff/pulsegen.toml` whose last line is SIGNOFF PAS
 | `tests/cases/` | test inputs written for the project |
 | `tests/mutants/` | deliberate test bugs, each applied to a copy of the tool by `wellsizer/tests/mutants.test` |
 | `tests/faults/` | deliberate test bugs planted by the sign-off command's `[[fault]]` entries |
-| `doc/` | the design descriptions of the core (`design.rst`) and of the spike path (`spike_path.rst`), the design review, `plot_pulse.py` (numpy and matplotlib), which plots one `pulse.txt` of the pulse testbench with its envelope and spectrum (`pulsegen_core_pulse.png` is its plot of the sign-off command's typical run), and `plot_spike.py`, which plots `spike.txt` files of the spike testbench against the planned spike (`spike_path.png`) |
+| `doc/` | the design descriptions of the core (`design.rst`) and of the spike path (`spike_path.rst`), the design review, `plot_pulse.py` (numpy and matplotlib), which plots one `pulse.txt` of the pulse testbench with its envelope and spectrum (`pulsegen_core_pulse.png` is its plot of the sign-off command's typical run), and `plot_spike.py`, which plots `spike.txt` files of the spike testbench against the spike the core was sized for (`spike_path.png`) |
 
 The files of the oscillator core, `pulsegen_core`:
 
@@ -87,4 +93,4 @@ A cell's recipe is `blocks/BLOCK/BLOCK.tcl` or `blocks/BLOCK/BLOCK_PART.tcl`, in
 | `-work DIR` | both: the parent of the run folders | `build/wellsizer/BLOCK` |
 | `-cells LIST` | size: the cells to size; a cell left out keeps its sizes in `-out`, and later cells read them there | every cell of the block |
 
-Each run works in a new folder of its own under `-work`, so two runs never share their decks. `size` reads the limits, the design file and every limits row it needs, and finds ngspice, xschem and the kit, before it simulates anything. A limit that cannot be read, a design choice that is missing or not a plain finite number, a missing tool or a missed budget stops the tool with a message that names it, and nothing is written. `views` checks every size (present, positive, drawable by the kit's PCells and consistent with the figures it was derived from) before it writes anything, and writes each file whole through a temporary file and a rename.
+Each run works in a new folder of its own under `-work`, so two runs never share their decks. Before it reads anything else, each command checks its options: every folder it writes into (`-out`, `-build`, `-work`) must be a writable folder or a path that can be made in one, and `-cells` must name at least one cell of the block. A bad option stops the tool with one line that names the option and the folder, before anything is simulated or written. `size` reads the limits, the design file and every limits row it needs, and finds ngspice, xschem and the kit, before it simulates anything. A limit that cannot be read, a design choice that is missing or not a plain finite number, a missing tool or a missed budget stops the tool with a message that names it, and nothing is written. `views` checks every size (present, positive, drawable by the kit's PCells and consistent with the figures it was derived from) before it writes anything, and writes each file whole through a temporary file and a rename.
