@@ -3,7 +3,7 @@ Pulse generator: the oscillator core
 
 The pulse generator follows the spike-switched cross-coupled LC oscillator of "A Low-Power SiGe Impulse Radio-UWB Transmitter with Biphase Modulation Function" (Section II). Each tail-current spike lets the pair's negative resistance overcome the tank loss for a fraction of a nanosecond, the tank rings near 6 GHz, and the quench resistor damps the ring once the spike has decayed. This release holds the core of it: the npn13G2 pair, the centre-tapped inductor, the tank and load-tap capacitors, the quench resistor and the base network. The spike path is described in its own document (``doc/spike_path.rst``), and phase control and the LDO come later.
 
-This is the second core. The first one (80 um coil, 0.69 nH, quench share 0.5, Nx 7) met its own budgets, but driven by the planned spike its 1 pF tank could not build the amplitude row's 200 mV before the spike fell below the critical current (the plan, section "Tank, inductor and load tap"). The second core has a 160 um coil, less than half the tank capacitance (449.5 fF against 1.02 pF), a quench share of 0.70 and Nx 8, and it is sized against its own pulse testbench.
+This is the second core. The first one (80 um coil, 0.69 nH, quench share 0.5, Nx 7) met its own budgets, but driven by the spike it was sized for (16 mA peak, t0 80 ps) its 1 pF tank could not build the amplitude row's 200 mV before the spike fell below the critical current. Its extracted netlist gave 118, 59 and 200 mV at typical, slow_hot_low and fast_cold_high. The second core has a 160 um coil, less than half the tank capacitance (449.5 fF against 1.02 pF), a quench share of 0.70 and Nx 8, and it is sized against its own pulse testbench.
 
 Unless the text names another run, the figures below come from the run of ``make`` at commit 204fbdf, which sized the committed core (``wellsizer size pulsegen``, then ``wellsizer views pulsegen``, the layout, the extraction and ``make bench``). The later commits change the layout script and the pending list but not the sizes. Figures on the extracted netlist come from ``signoff run signoff/pulsegen.toml`` at commit 1f75734, called the signoff run below.
 
@@ -55,12 +55,12 @@ The series resistance has two parts, each raised by the skin effect at the centr
      - 1.18 ohm
      - 8.41
 
-The series resistance is 7.02 ohm in all. The leads and vias are the same for every diameter, so they weigh most on a small coil. At the plan's 140 um they take Q from 9.7 (turns alone) to 7.9. The inductor's loss across the tank is 2.02 mS, less than the load's 2.5 mS.
+The series resistance is 7.02 ohm in all. The leads and vias are the same for every diameter, so they weigh most on a small coil. At 140 um, the coil that the second core was first designed with, they take Q from 9.7 (turns alone) to 7.9. The inductor's loss across the tank is 2.02 mS, less than the load's 2.5 mS.
 
 Sizing
 ------
 
-wellsizer first characterises the kit's devices at the typical corner with two short ngspice runs. The first sweeps the fT of a single-emitter npn13G2 against current and measures two MIMs and two lengths of rppd at each width, which give the area and edge capacitance and the sheet and head resistance. The fT peaks at 344 GHz near 2.56 mA per emitter. The pair's Nx is the smallest that carries the pair current of the design file (20 mA, the whole planned spike in one device) at no more than that current per emitter, which gives Nx = 8. The second run biases an Nx = 8 device at half the tuning current of 3 mA and reads its base capacitance (47.2 fF) and its collector and feedback capacitances (22.9 fF and 14.9 fF) at 6 GHz. The sizes then follow from the design choices in ``blocks/pulsegen/design.tcl``.
+wellsizer first characterises the kit's devices at the typical corner with two short ngspice runs. The first sweeps the fT of a single-emitter npn13G2 against current and measures two MIMs and two lengths of rppd at each width, which give the area and edge capacitance and the sheet and head resistance. The fT peaks at 344 GHz near 2.56 mA per emitter. The pair's Nx is the smallest that carries the pair current of the design file (20 mA, the whole peak of the spike the core is sized for in one device) at no more than that current per emitter, which gives Nx = 8. The second run biases an Nx = 8 device at half the tuning current of 3 mA and reads its base capacitance (47.2 fF) and its collector and feedback capacitances (22.9 fF and 14.9 fF) at 6 GHz. The sizes then follow from the design choices in ``blocks/pulsegen/design.tcl``.
 
 The load tap is a two-capacitor L-section. The shunt capacitor across the 50 ohm load is set by its Q (1.0 at 6 GHz), and the series capacitor is then the one that makes the load look like 200 ohm in parallel with a capacitance, seen from the collector. The cross-coupling capacitor gives a coupling ratio k = (Ccc - Cbc) / (Ccc + Cb) of 0.8 onto the opposite base. The quench resistor takes 70 % of the tank's conductance, so its conductance is 7/3 of the sum of the load's, the inductor's and the base network's (2.5, 2.02 and 0.32 mS). The tank capacitor is what the inductor needs at 6 GHz less what the devices, the coupling capacitors (with their Miller factors) and the tap bring.
 
@@ -189,7 +189,7 @@ Pulse testbench
 
 BTAIL is an ideal stand-in for the spike path, which is not built yet. It draws the rest current (0.3 mA) and, from each rising edge of the 200 MHz clock, adds I0 / (1 + t / t0), cut at the falling edge 2.5 ns later. I0 is 20 mA. The spike network's node capacitance is fixed, so a real spike path holds I0 t0 / VT (73.5 pF at the nominal shape) rather than t0, and the stand-in's t0 therefore follows absolute temperature from 95 ps at 27 C (73.8 ps at -40 C, 113.4 ps at 85 C). The core runs from the LDO's output, so VREG stays at 1.5 V while the corners change the input supply.
 
-The stand-in is a behavioural source with exactly the planned shape. It has no output resistance, no headroom limit, no mismatch and no corner of its own, and the mirror's capacitance on TAIL is missing. Every figure that this testbench gives is therefore the core's and not the generator's. The specification's pulse rows stay pending until the generator is driven from CLK, and the core has its own rows with the same limits (``core_centre_frequency``, ``core_bandwidth_10db``, ``core_envelope_fwhm`` and ``core_amplitude``, on cell ``pulsegen_core``).
+The stand-in is a behavioural source with exactly that shape. It has no output resistance, no headroom limit, no mismatch and no corner of its own, and the mirror's capacitance on TAIL is missing. Every figure that this testbench gives is therefore the core's and not the generator's. The specification's pulse rows stay pending until the generator is driven from CLK, and the core has its own rows with the same limits (``core_centre_frequency``, ``core_bandwidth_10db``, ``core_envelope_fwhm`` and ``core_amplitude``, on cell ``pulsegen_core``).
 
 The deck simulates at a 1 ps step and writes the third clock period to ``pulse.txt`` from 9.9 ns to 14.9 ns, opened 100 ps before its rising edge so that the measurement sees the pulse start from rest. The file holds a header ``time vd``, 5,001 samples of the differential output and a trailer ``samples 5001``.
 
@@ -262,7 +262,7 @@ After the budgets on the sizes, the sizing run runs the pulse testbench on the s
      - at least 1.3
      - 24.6 %
 
-The quench authority is the FWHM with the quench resistor tripled over the nominal FWHM at the same t0, and the least over t0 is taken at each corner. It is a property of the circuit, because a quench resistor that does not decide when the pulse ends is not doing its job. A ratio is used instead of the faulted FWHM against a fixed bound, because the envelope's ripple makes the FWHM jump by 20 to 50 ps between neighbouring designs (the plan's review, finding 10), and a budget that stops the tool must not flip on such a step.
+The quench authority is the FWHM with the quench resistor tripled over the nominal FWHM at the same t0, and the least over t0 is taken at each corner. It is a property of the circuit, because a quench resistor that does not decide when the pulse ends is not doing its job. A ratio is used instead of the faulted FWHM against a fixed bound, because the envelope's ripple makes the FWHM jump by 20 to 50 ps between neighbouring designs (design review, finding 10), and a budget that stops the tool must not flip on such a step.
 
 The window check then requires every pulse row to hold at each of the 12 window runs, and the sizing run writes nothing if one misses. In the committed run every row holds. The closest figures are these.
 
@@ -384,7 +384,7 @@ Extraction costs 0.21 to 0.25 GHz of fc, 0.010 to 0.013 ns of FWHM and 7 to 10 %
 Design iteration
 ----------------
 
-The plan's second core had a 140 um coil (1.34 nH), found by a study whose inductor model counted the turns alone. Once the model counted the leads, the underpass and the vias, Q at 140 um fell from 9.7 to 7.9, and the plan's point at share 0.70 was refused by the window. At slow_hot_low with I0 and I0 t0 / VT both 20 % low it gave 196.5 mV against the amplitude row's 200 mV. Test ``pulsegen-4.3`` keeps that case. We keep the plan's share of 0.70, which the plan chose for the FWHM margin at the crossings, and take the smallest coil tried that holds the window at it, 160 um (1.565 nH, Q 8.41). The 180 um coil (1.802 nH, Q 8.83) passes too.
+The second core was first designed with a 140 um coil (1.34 nH), found by a study whose inductor model counted the turns alone. Once the model counted the leads, the underpass and the vias, Q at 140 um fell from 9.7 to 7.9, and that point at share 0.70 was refused by the window. At slow_hot_low with I0 and I0 t0 / VT both 20 % low it gave 196.5 mV against the amplitude row's 200 mV. Test ``pulsegen-4.3`` keeps that case. We keep the share of 0.70 and take the smallest coil tried that holds the window at it, 160 um (1.565 nH, Q 8.41). The 180 um coil (1.802 nH, Q 8.83) passes too. The share of 0.70 was chosen for its FWHM margin at the crossings. Over 32 crossings the extracted 140 um core kept 25 % on FWHM at that share, and only 14 % at share 0.65 with an 18 mA spike.
 
 Each row below is one ``wellsizer size pulsegen -design`` run with one line of the design file changed, at commit 204fbdf's code. The 140 um run at share 0.70 is the run of test ``pulsegen-4.3``, and the committed row is the run of ``make`` above. Least vpp and greatest FWHM are over the nominal t0 runs, and the faulted FWHM is at nominal t0 at typical, slow_hot_low and fast_cold_high.
 
@@ -447,14 +447,14 @@ Quench fault
 
 The sign-off command's ``[[fault]]`` entry ``quench_tripled`` patches the committed sizes with the quench resistor tripled (88.6 to 265.8 ohm, l 2.46 to 7.92 um), remakes the views, the layout and the extraction with ``make redraw`` without sizing again, and expects ``core_envelope_fwhm`` to fail. It does not. In the signoff run the faulted core's FWHM is 0.368, 0.392 and 0.344 ns at typical, slow_hot_low and fast_cold_high, under the row's 0.5 ns, although the fault lengthens the extracted pulse 1.59 to 1.63 times and halves bw10. The fault therefore stands open as ``pulsegen:faults:quench_tripled`` in ``signoff/pending``, and the signoff run ends with SIGNOFF OPEN.
 
-The quench resistor does decide the pulse's end, as the authority budget shows. The fault escapes the row because the nominal pulse is short. At an authority of 1.6 the faulted FWHM passes 0.5 ns only when the nominal one is above about 0.31 ns. The variants above show the trade. At 140 um with shares 0.65 and 0.60 the nominal pulse lengthens to 0.34 and 0.35 ns at slow_hot_low, the authority at typical and slow_hot_low falls to 1.42 to 1.47, and the faulted FWHM on the schematic still reads only 0.489 and 0.499 ns. At 160 um the same shares are refused by the authority budget. The plan's study caught the fault at typical and slow_hot_low with a core whose pulse was longer (0.33 to 0.40 ns extracted).
+The quench resistor does decide the pulse's end, as the authority budget shows. The fault escapes the row because the nominal pulse is short. At an authority of 1.6 the faulted FWHM passes 0.5 ns only when the nominal one is above about 0.31 ns. The variants above show the trade. At 140 um with shares 0.65 and 0.60 the nominal pulse lengthens to 0.34 and 0.35 ns at slow_hot_low, the authority at typical and slow_hot_low falls to 1.42 to 1.47, and the faulted FWHM on the schematic still reads only 0.489 and 0.499 ns. At 160 um the same shares are refused by the authority budget. The study that first found the 140 um coil, at share 0.65 with an ideal 18 mA spike, caught the fault at typical and slow_hot_low with a core whose pulse was longer (0.33 to 0.40 ns extracted).
 
-A design with a longer pulse and less FWHM margin might catch the fault, but it is not taken. A design is never made weaker so that a fault gets caught (the plan's review, finding 4). The fault stays as a ``[[fault]]`` entry, so a later core whose pulse lengthens is judged against it at once. The specification's own quench fault on ``envelope_fwhm`` comes with the generator's pulse bench (``wellsizer:fault:quench_generator``).
+A design with a longer pulse and less FWHM margin might catch the fault, but it is not taken. A design is never made weaker so that a fault gets caught (design review, finding 4). The fault stays as a ``[[fault]]`` entry, so a later core whose pulse lengthens is judged against it at once. The specification's own quench fault on ``envelope_fwhm`` comes with the generator's pulse bench (``wellsizer:fault:quench_generator``).
 
 Checks against second simulations
 ---------------------------------
 
-Each figure that wellsizer reports is compared once with a second simulation or an independent expression in ``make test``. The tests size the core afresh into a folder of their own and compare with that run, so a change in the code shows at once and not through stale committed numbers. The fresh run reproduces the committed sizes to 1e-6 (test ``pulsegen-1.2``). The results in the last column come from the decks that the tests wrote, run again with ngspice on those sizes, and from the tests' expressions evaluated on the committed sizes. Each budget's figure and bound is also compared with a calculation written into the tests on a fixed sizes file (``tests/cases/pulsegen/budgets.sizes``), and ``tests/mutants/`` holds four deliberate bugs (settling divided by the base resistance, the least instead of the largest other tank loss, the fT sweep read one point off, the hot and cold corners' critical currents exchanged) that those tests must catch.
+Each figure that wellsizer reports is compared once with a second simulation or an independent expression in ``make test``. The tests read the fresh sizing that ``make signoff`` writes into ``build/fresh`` and its run folders, so a change in the code shows at once and not through stale committed numbers, and the core is sized once in ``make test``. The sign-off run's ``[[rebuilt]]`` entries compare that fresh sizing and its views byte for byte with the committed files. The results in the last column come from the decks that the tests wrote, run again with ngspice on those sizes, and from the tests' expressions evaluated on the committed sizes. Each budget's figure and bound is also compared with a calculation written into the tests on a fixed sizes file (``tests/cases/pulsegen/budgets.sizes``), and ``tests/mutants/`` holds four deliberate bugs (settling divided by the base resistance, the least instead of the largest other tank loss, the fT sweep read one point off, the hot and cold corners' critical currents exchanged) that those tests must catch.
 
 .. list-table::
    :header-rows: 1
@@ -540,7 +540,7 @@ Magic finds 138.8 fF of wiring in 50 capacitors, and the signoff run reports 232
 Rules for the parts still to come
 ---------------------------------
 
-These rules come from the reviews of the plan (the design review, sections "Second review" and "Review of the second core") and bind the parts that are not built yet. Each stays on the pending list until its part is built and the case is run.
+These rules come from the reviews of the design as written before it was built (the design review, sections "Second review" and "Review of the second core") and bind the parts that are not built yet. Each stays on the pending list until its part is built and the case is run.
 
 The spike path holds I0 and I0 t0 / VT each within 20 % of the nominal (20 mA, and t0 of 95 ps at 27 C following absolute temperature) at every corner and over 20 fixed-seed mismatch samples, because the core's rows were checked across that window and no wider. The spike path is now built to this rule (``doc/spike_path.rst``), and it holds the window at the corners of the limits file and over the samples but not at the project's slow and cold corner.
 

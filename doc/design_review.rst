@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the pulse generator was worked through twice before the parts it concerns were built. The first review ran short ngspice cases on the kit's models, and its findings were folded into the plan before any design work. The second review was a reading of the plan and the specification, with nothing simulated. The first core, as it landed, was then tried as a new user would try it. When the plan moved to a second core, a fresh review of the revised plan gave findings 8 to 12, and building the second core turned up five more cases of its own. Findings 13 to 16 come from the review of the plan's spike path and phase offset, and findings 17 to 21 from a review of the spike path as first built. Each finding is a row below, with the run or test that covers it in this project. A finding whose part is not built yet, or whose case still fails, names the row of ``signoff/pending`` that holds it open.
+The design of the pulse generator was worked through twice, as written, before the parts it concerns were built. The first review ran short ngspice cases on the kit's models, and its findings were folded into the written design before any sizing. The second review was a reading of the written design and the specification, with nothing simulated. The first core, as it landed, was then tried as a new user would try it. When the design moved to a second core, a fresh review of the revised design gave findings 8 to 12, and building the second core turned up five more cases of its own. Findings 13 to 16 come from the review of the spike path and phase offset as designed, and findings 17 to 21 from a review of the spike path as first built. Each finding is a row below, with the run or test that covers it in this project. A finding whose part is not built yet, or whose case still fails, names the row of ``signoff/pending`` that holds it open.
 
 First review
 ------------
@@ -16,9 +16,9 @@ First review
      - Fix, or reason for none
      - Covering test or run
    * - 1
-     - The critical current 4 VT / (k Rp) ignores the npn13G2's emitter and base resistance. On a 30 ohm tank the kit's models need about 7 mA to oscillate, and the planned 8 mA spike gave far less than the 200 mV amplitude row.
+     - The critical current 4 VT / (k Rp) ignores the npn13G2's emitter and base resistance. On a 30 ohm tank the kit's models need about 7 mA to oscillate, and the 8 mA spike of the design as first written gave far less than the 200 mV amplitude row.
      - blocks the amplitude row
-     - The load is coupled through a capacitive tap that steps 50 ohm up four times. wellsizer finds the critical current by constant-tail transients at every corner and refuses a planned peak below twice the hot corner's critical current.
+     - The load is coupled through a capacitive tap that steps 50 ohm up four times. wellsizer finds the critical current by constant-tail transients at every corner and refuses a peak spike current below twice the hot corner's critical current.
      - ``pulsegen-3.1`` and ``pulsegen-3.2`` (transients 5 % above and below the reported critical current), ``pulsegen-4.1`` and ``pulsegen-4.2`` (peak just below and just above twice the hot critical current). The core's amplitude row ``core_amplitude`` holds in the signoff run on the stand-in spike, and the specification's row is pending (``pulsegen:spec:amplitude``).
    * - 2
      - The power table counted the spike as a 0.3 ns rectangle, where the hyperbolic spike carries I0 t0 ln(1 + T/t0), 4.4 to 10 pC per pulse.
@@ -54,7 +54,7 @@ First review
 Second review
 -------------
 
-Every case below holds for the plan as written. Each concerns a part that is not built yet, so none was simulated here. The rule each one sets is written into the design description ("Pulse generator: the oscillator core", section "Rules for the parts still to come"), and the case stays on the pending list until the part is built and the case is run.
+Every case below holds for the design as written before it was built. Each concerns a part that is not built yet, so none was simulated here. The rule each one sets is written into the design description ("Pulse generator: the oscillator core", section "Rules for the parts still to come"), and the case stays on the pending list until the part is built and the case is run.
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +128,8 @@ The first core, as it landed, was tried as a new user would try it. Every case b
    * - 5
      - Only the typical corner's critical current had a second simulation, and the tests compared with the committed sizes. A bug that exchanged the hot and cold corners' results passed the whole suite.
      - a wrong hot-corner figure goes unseen
-     - The tests size afresh into a folder of their own and run the 1.05 and 0.95 transients at every corner of the limits file.
-     - ``pulsegen-1.2``, ``pulsegen-3.1``, ``pulsegen-3.2``, ``mutants-1.4``
+     - The tests size afresh and run the 1.05 and 0.95 transients at every corner of the limits file. Since finding 24 the fresh sizing is the one ``make signoff`` writes into ``build/fresh``, and ``[[rebuilt]]`` compares it with the committed sizes.
+     - ``[[rebuilt]]`` on ``pulsegen_core.sizes`` in the signoff run, ``pulsegen-3.1``, ``pulsegen-3.2``, ``mutants-1.4``
    * - 6
      - ``while 1 {}`` in the design file hung the tool, NaN and Inf passed the design check, a missing ngspice was reported as "child process exited abnormally", and a missing limits row was found after 53 decks.
      - a hang, a silent nonsense value, an unclear error
@@ -149,7 +149,7 @@ The first core, as it landed, was tried as a new user would try it. Every case b
 Review of the second core
 -------------------------
 
-After the first core missed the pulse rows with the planned spike, the plan moved to a second core (a larger coil, a larger quench share, Nx 8 and a stronger spike). The revised plan was given, with the requirements alone, to one fresh reviewer, who worked cases through it on paper and with short runs on a stand-in core built from the plan's numbers. The findings keep the plan's review's numbers 8 to 12, and the figures in the failing cases are that review's. Each row was compared with the code as committed. Finding 9 concerns the LDO and stays open with it.
+After the first core missed the pulse rows with the spike it was sized for (16 mA peak, t0 80 ps), the design moved to a second core (a larger coil, a larger quench share, Nx 8 and a stronger spike). The revised design, as written before it was built, was given, with the requirements alone, to one fresh reviewer, who worked cases through it on paper and with short runs on a stand-in core built from its numbers. The findings keep that review's numbers 8 to 12, and the figures in the failing cases are that review's. Each row was compared with the code as committed. Finding 9 concerns the LDO and stays open with it.
 
 .. list-table::
    :header-rows: 1
@@ -181,9 +181,9 @@ After the first core missed the pulse rows with the planned spike, the plan move
      - The core has its own testbench (``core_pulse``) and rows (``core_centre_frequency``, ``core_bandwidth_10db``, ``core_envelope_fwhm``, ``core_amplitude``, cell ``pulsegen_core``) with the specification's limits. The specification's pulse rows stay pending until the generator is driven from CLK, and the core's quench fault is judged on the core's own FWHM row.
      - the signoff run at commit 1f75734, where the core's four rows hold on the extracted netlist and the specification's pulse rows are pending (``pulsegen:spec:centre_frequency`` and the three beside it)
    * - 12
-     - Stale numbers in the plan, namely the fall of the critical current with the larger coil, the base capacitance, the share of the pulse charge drawn in the first half nanosecond and the charge per spike at 40 % and 60 % duty.
+     - Stale numbers in the written design, namely the fall of the critical current with the larger coil, the base capacitance, the share of the pulse charge drawn in the first half nanosecond and the charge per spike at 40 % and 60 % duty.
      - low
-     - Corrected in the plan. Nothing in the project reads them, and the critical currents in the design description come from the sizing run.
+     - Corrected in the written design. Nothing in the project reads them, and the critical currents in the design description come from the sizing run.
      - none
 
 Found while building the second core
@@ -201,7 +201,7 @@ Each case below failed on the way to the committed second core. The first two co
      - Fix, or reason for none
      - Covering test or run
    * - 1
-     - The plan's point (140 um coil, share 0.70) came from an inductor model that counted the turns alone. The PCell's TopMetal1 leads, its underpass and four TopVia2 arrays of nine vias add 1.18 ohm, which takes Q at 140 um from 9.7 to 7.9 in the model. The sizing run then gave 196.5 mV at slow_hot_low at the window's low corner (I0 and I0 t0 / VT both 20 % low), under the amplitude row's 200 mV.
+     - The second core's first point (140 um coil, share 0.70) came from an inductor model that counted the turns alone. The PCell's TopMetal1 leads, its underpass and four TopVia2 arrays of nine vias add 1.18 ohm, which takes Q at 140 um from 9.7 to 7.9 in the model. The sizing run then gave 196.5 mV at slow_hot_low at the window's low corner (I0 and I0 t0 / VT both 20 % low), under the amplitude row's 200 mV.
      - blocks the amplitude row at the edge of the spike path's window
      - The model counts the leads, underpass and vias from the kit's typical figures (TopMetal1 18 mohm per square and 2 um thick, 1.1 ohm per TopVia2). The coil grows to 160 um (1.565 nH, Q 8.41), whose least vpp across the window is 263.9 mV.
      - ``inductor-2.4`` to ``inductor-2.7``, ``pulsegen-4.3`` (the 140 um coil refused by the window)
@@ -229,7 +229,7 @@ Each case below failed on the way to the committed second core. The first two co
 Review of the spike path and the phase offset
 ---------------------------------------------
 
-Two studies changed the plan after the second core: the spike path at transistor level (the obvious circuit's peak follows exp(step / n VT), so the driver moved to a PTAT rail with a replica reset and a reference bias) and the polarity row over the kit's mismatch (the offset grew to 100 mV). The revised plan was given, with the requirements alone, to one fresh reviewer, whose findings keep the plan's review's numbers 13 to 16. The spike path is now built, so findings 13 and 14 are covered by its runs here. Findings 15 and 16 concern parts still to come.
+Two studies changed the design after the second core: the spike path at transistor level (the obvious circuit's peak follows exp(step / n VT), so the driver moved to a PTAT rail with a replica reset and a reference bias) and the polarity row over the kit's mismatch (the offset grew to 100 mV). The revised design, as written before the spike path was built, was given, with the requirements alone, to one fresh reviewer, whose findings keep that review's numbers 13 to 16. The spike path is now built, so findings 13 and 14 are covered by its runs here. Findings 15 and 16 concern parts still to come.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +241,7 @@ Two studies changed the plan after the second core: the spike path at transistor
      - Fix, or reason for none
      - Covering test or run
    * - 13
-     - The kit gives every npn13G2 instance its own 10 % area spread whatever its Nx, and the planned spike rested on three single instances (replica, diode, tail). Over 100 seeds at typical the reviewer saw I0 spread 8.4 % and I0 t0 / VT 12.2 %, and a single 1:8 delta-VBE cell 5.2 %.
+     - The kit gives every npn13G2 instance its own 10 % area spread whatever its Nx, and the spike path as first designed rested on three single instances (replica, diode, tail). Over 100 seeds at typical the reviewer saw I0 spread 8.4 % and I0 t0 / VT 12.2 %, and a single 1:8 delta-VBE cell 5.2 %.
      - the pulse rows fail on a fraction of dies
      - The diode (4), the replica (4) and the tail (32) are arrays of Nx 1 instances, drawn as vectored instances so that each unit is its own instance, and the delta-VBE cell is 8 against 128. Over 20 fixed-seed samples at typical, I0 spreads 6.4 % (17.02 to 22.02 mA) and I0 t0 / VT 6.5 % (67.90 to 85.65 pF), inside the 20 % window.
      - the sizing run's sample budgets (``pulsegen_spike-1.5`` for the check), and the rows ``spike_peak_current_samples`` and ``spike_tail_capacitance_samples`` (samples = 20) in the signoff run
@@ -264,7 +264,7 @@ Two studies changed the plan after the second core: the spike path at transistor
 Review of the spike path as built
 ---------------------------------
 
-Before the spike path was committed, its plan and a short account of the circuit as first built (figures of first trial sizes) were given, with the requirements alone, to one fresh reviewer, who worked cases on the kit's models with stand-in circuits of its own sizes. The findings continue the numbering. Each was compared with the committed cell.
+Before the spike path was committed, its design as written and a short account of the circuit as first built (figures of first trial sizes) were given, with the requirements alone, to one fresh reviewer, who worked cases on the kit's models with stand-in circuits of its own sizes. The findings continue the numbering. Each was compared with the committed cell.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot spike.txt files of the spike testbench against the planned spike, rest + I0 / (1 + t/t0)."""
+"""Plot spike.txt files of the spike testbench against the spike the core was sized for, rest + I0 / (1 + t/t0)."""
 
 import argparse
 import sys
@@ -31,8 +31,8 @@ def main():
     parser.add_argument("png", help="the image to write")
     parser.add_argument("caption", help="the runs that wrote the spikes, printed small at the foot of the image")
     parser.add_argument("spikes", nargs="+", help="LABEL=PATH of each spike.txt")
-    parser.add_argument("--i0", type=float, default=20e-3, help="planned I0 in amperes")
-    parser.add_argument("--t0", type=float, default=95e-12, help="planned t0 in seconds at 27 C")
+    parser.add_argument("--i0", type=float, default=20e-3, help="nominal I0 in amperes")
+    parser.add_argument("--t0", type=float, default=95e-12, help="nominal t0 in seconds at 27 C")
     arguments = parser.parse_args()
 
     figure, axes = plt.subplots(1, 1, figsize=(7.0, 4.6), dpi=100)
@@ -44,11 +44,11 @@ def main():
         picoseconds = (time - time[peak]) * 1e12
         axes.plot(picoseconds, values * 1e3, linewidth=1.0, label=label)
 
-    # the planned spike, from its peak, at the rest current of the last file
-    planned = np.linspace(0.0, 2300.0, 600)
-    axes.plot(planned, (rest + arguments.i0 / (1.0 + planned * 1e-12 / arguments.t0)) * 1e3, color="black",
+    # nominal spike from its peak, at the last file's rest current
+    after_peak = np.linspace(0.0, 2300.0, 600)
+    axes.plot(after_peak, (rest + arguments.i0 / (1.0 + after_peak * 1e-12 / arguments.t0)) * 1e3, color="black",
               linewidth=1.2, linestyle="dashed",
-              label=f"planned, {arguments.i0 * 1e3:.0f} mA / (1 + t / {arguments.t0 * 1e12:.0f} ps)")
+              label=f"nominal, {arguments.i0 * 1e3:.0f} mA / (1 + t / {arguments.t0 * 1e12:.0f} ps)")
     axes.set_xlim(-300, 2600)
     axes.set_xlabel("time from the peak (ps)")
     axes.set_ylabel("tail current (mA)")

@@ -51,7 +51,7 @@ Circuit
    * - Node and mirror
      - C1 (1.00 pF) from the driver output D to N, C2 (6.50 pF) from N to VSS, the diode QD (4 units) and the tail QT (32 units), all npn13G2 with Nx = 1.
 
-The mirror ratio is 8, as in the plan. The plan's study used a single diode and a tail of Nx 8. We use arrays of units instead, because the kit gives every npn13G2 instance its own 10 % area spread whatever its Nx, and only separate instances average. The tail has 32 units rather than 8 because the spike's shape depends on the current density. At 2.5 mA a unit is deep past its high-injection knee (effective ideality 3.5), and the node then discharges almost linearly at the top. In short study runs with an ideal driver and reset (not committed), a tail of 8 units gave a decay from the peak to a tenth that an exponential fitted better (8 % rms) than the hyperbola did (14 %). With 32 units at 0.625 mA each, the hyperbola fitted to about 5 % and the exponential to 13 %. The quench resistor's authority over the pulse's end rests on the hyperbola's slow tail (the core's document, section "Pulse budgets and the window"), so the shape matters as much as I0.
+The mirror ratio is 8. A study of this circuit with ideal sources (section "Compared with ideal sources" below) used the same ratio with a single diode and a tail of Nx 8. We use arrays of units instead, because the kit gives every npn13G2 instance its own 10 % area spread whatever its Nx, and only separate instances average. The tail has 32 units rather than 8 because the spike's shape depends on the current density. At 2.5 mA a unit is deep past its high-injection knee (effective ideality 3.5), and the node then discharges almost linearly at the top. In short study runs with an ideal driver and reset (not committed), a tail of 8 units gave a decay from the peak to a tenth that an exponential fitted better (8 % rms) than the hyperbola did (14 %). With 32 units at 0.625 mA each, the hyperbola fitted to about 5 % and the exponential to 13 %. The quench resistor's authority over the pulse's end rests on the hyperbola's slow tail (the core's document, section "Pulse budgets and the window"), so the shape matters as much as I0.
 
 The reference current is a copy of the delta-VBE cell's unit current. It is PTAT and follows the rppd corner (10 % either way), and an error in it reaches I0 at about half its size (the same study). Across the corners of the limits file this keeps I0 within 8 %, because the PTAT rest current makes up for most of the mirror's own temperature dependence. The start-up compares a copy of the cell's current with a weak sink (M4, 0.5/40 um), so it releases only when current flows. A first version watched the diode node's voltage instead, and the design review showed that a 1 ns VREG ramp at slow and cold leaves the dead cell's diode node above the detector's threshold (finding 18).
 
@@ -217,14 +217,14 @@ The table gives the sizing run's figures. The signoff run gives the same figures
 Over 20 fixed-seed mismatch samples at typical with the sine clock, I0 has a mean of 19.95 mA and a sigma of 6.4 % (17.02 to 22.02 mA), and I0 t0 / VT a mean of 74.89 pF and a sigma of 6.5 % (67.90 to 85.65 pF). The rail's sigma is 1.6 %, and it accounts for most of I0's spread, since 1 % on the rail moves I0 by about 2.7 %. The signoff run's samples use the same seeds and give the same figures.
 
 .. image:: spike_path.png
-   :alt: simulated spikes at the four corners against the planned hyperbola
+   :alt: simulated spikes at the four corners against the hyperbola the core was sized for
 
-The plot shows the signoff run's spikes with the sine clock at the four corners against the planned spike. The simulated spike rises over about 60 ps and its top is rounded, so its raw peak at typical is 16.2 mA, and the hyperbola fitted from the peak to a tenth starts higher, at 20 mA, and follows the simulated decay from about 150 ps on. That decay, near the core's critical current, is what decides when the pulse ends. Whether the rounded top costs the core amplitude is for the generator's pulse testbench to show, with the real spike path driving the core.
+The plot shows the signoff run's spikes with the sine clock at the four corners against the spike the core was sized for (20 mA peak, t0 95 ps at 27 C). The simulated spike rises over about 60 ps and its top is rounded, so its raw peak at typical is 16.2 mA, and the hyperbola fitted from the peak to a tenth starts higher, at 20 mA, and follows the simulated decay from about 150 ps on. That decay, near the core's critical current, is what decides when the pulse ends. Whether the rounded top costs the core amplitude is for the generator's pulse testbench to show, with the real spike path driving the core.
 
-Compared with the plan
-----------------------
+Compared with ideal sources
+---------------------------
 
-The plan's study of this circuit had ideal sources for the PTAT rail, the replica buffer and the bias currents. With every source made real and the arrays in place, the corners of the limits file keep I0 within 8 % and I0 t0 / VT within 11 % of the core's values, about what the study found.
+A study of this circuit before it was built had ideal sources for the PTAT rail, the replica buffer and the bias currents. With every source made real and the arrays in place, the corners of the limits file keep I0 within 8 % and I0 t0 / VT within 11 % of the core's values, about what the study found.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +234,7 @@ The plan's study of this circuit had ideal sources for the PTAT rail, the replic
      - I0 over corners
      - I0 t0 / VT over corners
      - Duty, 40 % to 60 %
-   * - plan's study, ideal sources
+   * - study, ideal sources
      - 19.3 to 20.7 mA
      - 66.6 to 79.4 pF
      - under 0.3 %
@@ -260,4 +260,4 @@ The rows at slow and cold therefore stay pending with these figures (``pulsegen:
 Power
 -----
 
-The cell draws 0.32 mA from VREG with the clock stopped and about 1.06 mA at 200 MHz with the sine clock (0.97 mA with a square clock) at typical. By estimate, the dynamic part is mostly the clock path's gate charge, with about 1 pC a cycle that the driver takes from RAIL for C1 and about 0.8 pC that the reset returns to N. The spike's own charge (6.4 pC, 1.29 mA at 200 MHz) and the rest current reach VREG through the core. With the core, the spike path therefore takes about 2.7 mA from VREG, against 1.84 mA in the plan's power table, and the design review's finding 21 works through what this leaves of the power row.
+The cell draws 0.32 mA from VREG with the clock stopped and about 1.06 mA at 200 MHz with the sine clock (0.97 mA with a square clock) at typical. By estimate, the dynamic part is mostly the clock path's gate charge, with about 1 pC a cycle that the driver takes from RAIL for C1 and about 0.8 pC that the reset returns to N. The spike's own charge (6.4 pC, 1.29 mA at 200 MHz) and the rest current reach VREG through the core. With the core, the spike path therefore takes about 2.7 mA from VREG, against the 1.84 mA estimated before it was built, and the design review's finding 21 works through what this leaves of the power row.

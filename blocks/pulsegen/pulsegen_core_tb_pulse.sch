@@ -80,4 +80,4 @@ wrdata pulse.txt vd
 echo \\"samples $&samples\\" >> pulse.txt
 .endc
 "}
-C {devices/title.sym} -640 360 0 0 {name=l14 author="Pulse testbench of the oscillator core"}
+C {devices/title.sym} -640 360 0 0 {name=l14 author=""}

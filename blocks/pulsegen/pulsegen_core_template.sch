@@ -173,4 +173,4 @@ C {lab_pin.sym} 70 -590 0 1 {name=l5 lab=VSS}
 C {lab_pin.sym} -440 -60 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 440 -60 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 540 -190 0 1 {name=l8 lab=VSS}
-C {devices/title.sym} -440 340 0 0 {name=l9 author="Oscillator core of the pulse generator"}
+C {devices/title.sym} -440 340 0 0 {name=l9 author=""}

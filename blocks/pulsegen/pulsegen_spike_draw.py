@@ -592,7 +592,7 @@ lines = ['v {xschem version=3.4.7 file_version=1.2 generated_by="blocks/pulsegen
 for x1, y1, x2, y2, net in wires:
     lines.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
 nlab[0] += 1
-title = f"C {{devices/title.sym}} {X_LEFT + 40} 140 0 0 {{name=l{nlab[0]} author=\"Spike path of the pulse generator\"}}"
+title = f"C {{devices/title.sym}} {X_LEFT + 40} 140 0 0 {{name=l{nlab[0]} author=\"\"}}"
 # ports first, then devices, labels, title
 ports = [i for i in instances if "pin.sym}" in i and "lab_pin" not in i]
 labs = [i for i in instances if "lab_pin" in i]

@@ -83,4 +83,4 @@ wrdata spike.txt itail
 echo \\"samples $&samples\\" >> spike.txt
 .endc
 "}
-C {devices/title.sym} -640 420 0 0 {name=l10 author="Spike testbench of the spike path"}
+C {devices/title.sym} -640 420 0 0 {name=l10 author=""}

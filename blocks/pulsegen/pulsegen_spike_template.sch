@@ -892,4 +892,4 @@ C {lab_pin.sym} 4860 -440 0 1 {name=l48 lab=S1}
 C {lab_pin.sym} 4570 -520 0 0 {name=l49 lab=B}
 C {lab_pin.sym} 4880 -700 0 0 {name=l50 lab=PG}
 C {lab_pin.sym} 4870 -380 0 0 {name=l51 lab=N}
-C {devices/title.sym} -80 140 0 0 {name=l52 author="Spike path of the pulse generator"}
+C {devices/title.sym} -80 140 0 0 {name=l52 author=""}
