@@ -36,6 +36,7 @@ size:
 	$(WELLSIZER) size pulsegen -out $(OUT) -work $(WORK)
 
 views: $(SIZING)
+	mkdir -p $(OUT)
 	python3 $(BLOCK)/pulsegen_spike_draw.py $(OUT)/pulsegen_spike_template.sch
 	$(WELLSIZER) views pulsegen -sizes $(SIZES) -out $(OUT) -work $(WORK)
 
