@@ -77,6 +77,12 @@ test pulsegen-1.1 {the netlist read here carries the fresh sizes' quench resisto
     list [expr {$width == [dict get $sizes quench_w]}] [expr {$length == [dict get $sizes quench_l]}]
 } -result {1 1}
 
+# The sign-off command's [[rebuilt]] reads a file named .lib as Liberty and
+# stops on this SPICE model, so the model is compared here until it can
+test pulsegen-1.2 {the committed inductor model is the fresh one, byte for byte} -body {
+    expr {[read_text $model_file] eq [read_text [file join $root blocks pulsegen pulsegen_core_inductor3.lib]]}
+} -result 1
+
 # Second simulations of the sized core
 
 test pulsegen-2.1 {tank resonance from wellsizer against an AC run of the generated core netlist} -body {
