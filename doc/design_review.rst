@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design of the pulse generator was worked through twice, as written, before the parts it concerns were built. The first review ran short ngspice cases on the kit's models, and its findings were folded into the written design before any sizing. The second review was a reading of the written design and the specification, with nothing simulated. The first core, as it landed, was then tried as a new user would try it. When the design moved to a second core, a fresh review of the revised design gave findings 8 to 12, and building the second core turned up five more cases of its own. Findings 13 to 16 come from the review of the spike path and phase offset as designed, and findings 17 to 21 from a review of the spike path as first built. Each finding is a row below, with the run or test that covers it in this project. A finding whose part is not built yet, or whose case still fails, names the row of ``signoff/pending`` that holds it open.
+The design of the pulse generator was worked through twice, as written, before the parts it concerns were built. The first review ran short ngspice cases on the kit's models, and its findings were folded into the written design before any sizing. The second review was a reading of the written design and the specification, with nothing simulated. The first core, as it landed, was then tried as a new user would try it. When the design moved to a second core, a fresh review of the revised design gave findings 8 to 12, and building the second core turned up five more cases of its own. Findings 13 to 16 come from the review of the spike path and phase offset as designed, and findings 17 to 21 from a review of the spike path as first built. Findings 24 and 29 and cases 31 to 40 come from a second look at the sign-off flow and the tests after the spike path landed. Each finding is a row below, with the run or test that covers it in this project. A finding whose part is not built yet, or whose case still fails, names the row of ``signoff/pending`` that holds it open.
 
 First review
 ------------
@@ -300,3 +300,78 @@ Before the spike path was committed, its design as written and a short account o
      - the power row fails at a hot crossing
      - None yet. The committed cell draws 1.06 mA at typical with the sine clock. The power row comes with the bpm bench and the LDO, where the clock path's gate charge and the bias are to be cut.
      - not built yet (``pulsegen:spec:power``)
+
+Review of the sign-off flow, bad input and mutants
+--------------------------------------------------
+
+After the spike path landed, the sign-off flow and the tests were looked at again, alongside a review of the generator's pulse end and power whose findings are numbered 22 to 30. Findings 24 and 29 concern the flow and are built now. The others belong to the top cell, the core's redesign and the spike path's cut, and are added with those parts. A probe of 45 bad inputs to wellsizer and the Makefile handled 39 well, and a draw of 12 mutants of the recipes and the library left five alive. The cases that the probe and the draw found are numbered from 31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 24
+     - ``make test`` sized into ``blocks/`` and wrote the views over the committed ones before the test that compared a fresh sizing with ``blocks/``, so in CI that test compared two fresh sizings and could not fail. A change to a recipe or a design choice that moved a size landed green with stale committed views, and the tests sized the core a second time.
+     - committed views can differ from the design
+     - ``make test`` sizes, draws and extracts under ``build/fresh`` and leaves ``blocks/`` alone. Each of the ten committed generated files has a ``[[rebuilt]]`` entry, and the tests read the same fresh sizing and its run folders. ``.ci/run`` fails when ``make test`` leaves the checkout changed. The command reads the inductor model, a file named ``.lib``, as Liberty and compares nothing there, so that entry is open with a 'tool:' reason and ``pulsegen-1.2`` compares the model byte for byte. A copy whose design file moved the quench resistor's width from 8 to 9 um, committed without updating its views, failed ``.ci/run`` at ``[[rebuilt]]``, where ``pulsegen_core.sizes`` and ``pulsegen_core.sch`` differed from the fresh ones.
+     - ``[[rebuilt]]`` in the signoff run, ``.ci/run``'s clean-tree check, ``pulsegen-1.1`` (the netlist the tests read carries the fresh sizes), ``pulsegen-1.2`` (the inductor model)
+   * - 29
+     - ``[[rebuilt]]`` compares byte for byte, but xschem writes each schematic's absolute path into its netlists, and a trnoise run does not repeat, so a committed netlist or a figure of an unseeded noise run would fail the comparison on every landing.
+     - CI fails on every landing, or the entries get dropped
+     - Netlists stay in ``build/`` and are never committed. No bench runs trnoise yet, and its figures will go into a committed file only from runs that set their seed. A ``make`` of the landed design in a second folder gave every committed generated file byte for byte, and the ``[[rebuilt]]`` entries hold that in every sign-off run.
+     - ``[[rebuilt]]`` in the signoff run
+   * - 31
+     - ``wellsizer size pulsegen -cells ''`` started a full sizing as if every cell had been named.
+     - minutes of simulation on a typing slip, and every sizes file written
+     - An explicit empty ``-cells`` is refused before the limits are read, with the block's cells named.
+     - ``options-1.1``
+   * - 32
+     - A read-only ``-out`` was found only after 69 s of simulation, in a raw Tcl trace ("can't create temporary file") that named no folder.
+     - time lost, an error that names nothing
+     - Every folder that a command writes into (``-out`` and ``-work`` for ``size``, ``-out``, ``-build`` and ``-work`` for ``views``) is checked right after the options are read. A folder that does not exist yet must be one that can be made.
+     - ``options-2.1`` to ``options-2.3``
+   * - 33
+     - A read-only ``-out`` or ``-build`` in ``views`` ended in the same raw trace.
+     - an error that names nothing
+     - The same check. A write that still fails, on a full disk say, names the file and the system's reason and leaves no temporary file.
+     - ``options-3.1``, ``options-3.3``, ``options-4.1``
+   * - 34
+     - With a read-only ``-build``, ``views`` had already rewritten the views in ``-out`` when the netlisting failed.
+     - a half-written set of views
+     - ``-build`` is checked before anything is written.
+     - ``options-3.2``
+   * - 35
+     - ``make bench`` ran a full sizing first, though the README said it ran the testbenches alone.
+     - minutes of sizing, and the committed files rewritten
+     - ``make bench`` netlists the views of the committed sizes into ``build/views`` and runs the two testbenches, without sizing. The README says so. On a clean clone it took 20 s and left the checkout unchanged.
+     - ``make bench`` once on a clean clone
+   * - 36
+     - A mutant that wrote each corner's spike figures into the sizes from the 60 % duty run instead of the sine survived, because no test ran the spike path's sizing past its refusals.
+     - wrong figures in the committed sizes
+     - The figures are picked by ``spike_figures``, which is tested on recorded runs whose figures differ at every duty, rising and falling. The mutant also changes the sizes that a fresh sizing writes (the 60 % run gives 19.15 mA against the sine's 20.01 mA at typical), so ``[[rebuilt]]`` fails on it too.
+     - ``pulsegen_spike-7.2``, ``pulsegen_spike-7.3``, ``mutants-1.6``
+   * - 37
+     - A mutant that flipped the sign of the kelvin offset in the headroom deck's base bias survived.
+     - a wrong headroom budget and tail drop
+     - The deck's base bias at 85 C and -40 C is compared with VREG minus half the phase offset scaled by absolute temperature. The mutant moves ``tail_drop`` from 1.0364 to 0.9467 V, so ``[[rebuilt]]`` fails on it too.
+     - ``pulsegen_spike-7.4``, ``mutants-1.7``
+   * - 38
+     - A mutant that ran the 20 mismatch samples on a 100 % square clock instead of the sine survived.
+     - the samples' figures are not the rows' figures
+     - The final bench's runs are planned by ``run_plan``, which is tested for every corner at every clock and the samples at typical on the sine clock with seeds 1 to 20. On that clock the measurement refuses the first sample (no spike above the rest current), so the mutant's sizing stops and ``make test`` fails too.
+     - ``pulsegen_spike-7.1``, ``mutants-1.8``
+   * - 39
+     - A mutant whose printed budget label read 80 % for the 40 % duty run survived, because no test read the printed table.
+     - a misleading budget table
+     - The duty label is made from the duties that the check compares, and the printed labels of the window and duty rows are compared with their exact text, with the least and the greatest in both orders.
+     - ``pulsegen_spike-7.5``, ``pulsegen_spike-7.6``, ``mutants-1.9``
+   * - 40
+     - A mutant that fitted t0 on 160 grid points instead of 80 survived.
+     - none
+     - None. Refits of three recorded spikes moved I0, t0 and I0 t0 / VT by 1e-8 to 1.4e-7 of their values, so the mutant is equivalent for design purposes. The sizes keep ten digits, so ``[[rebuilt]]`` would still see the change (reasoned, not run).
+     - none

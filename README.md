@@ -12,7 +12,7 @@ On a fresh machine of the project's kind (ngspice, xschem, KLayout, Magic, netge
 
 `make` writes the sizes files and the generated views (schematics, symbols, testbenches, the inductor model and the spike path's drawn template) into `blocks/pulsegen/`, where they are committed, so a designer updates the committed files with it. Everything else it makes goes under `build/`: the netlists in `build/pulsegen/`, the layout in `build/layout/`, the extracted netlist in `build/pex/`, the run folders in `build/wellsizer/` and the testbench runs in `build/bench/`.
 
-`make test` leaves the checkout as it was. It sizes and writes the views into `build/fresh/` (run folders in `build/fresh/runs/`), draws and extracts from those sizes, and then runs `signoff run signoff/pulsegen.toml`, whose `[[rebuilt]]` entries compare every committed generated file with the one just written into `build/fresh/`. A committed view that no longer follows from the design and the recipes therefore fails the sign-off run. The tool's tests then read that same fresh sizing and its run folders rather than sizing again, and write their own files under `build/tests/`. `make signoff` is the first half of this, and `make unit` the tests alone, on what `make signoff` left in `build/fresh/`.
+`make test` leaves the checkout as it was. It sizes and writes the views into `build/fresh/` (run folders in `build/fresh/runs/`), draws and extracts from those sizes, and then runs `signoff run signoff/pulsegen.toml`, whose `[[rebuilt]]` entries compare every committed generated file with the one just written into `build/fresh/`. A committed view that no longer follows from the design and the recipes therefore fails the sign-off run. The sign-off command reads a file named `.lib` as Liberty, so its comparison of the inductor model stays open in `signoff/pending` and test `pulsegen-1.2` compares that file instead. The tool's tests then read that same fresh sizing and its run folders rather than sizing again, and write their own files under `build/tests/`. `make signoff` is the first half of this, and `make unit` the tests alone, on what `make signoff` left in `build/fresh/`.
 
 `.ci/run` installs the Debian packages that the build uses, calls `make test`, prints how long it took, and fails when the checkout was changed. `make bench` runs the core's pulse testbench and the spike testbench at the typical corner on the views of the committed sizes, without sizing (the views go to `build/views/`). `make redraw` remakes the views, the layout and the extraction from the committed sizes without sizing again (the quench fault's build uses it).
 
