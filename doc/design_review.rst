@@ -353,17 +353,17 @@ After the spike path landed, the sign-off flow and the tests were looked at agai
    * - 36
      - A mutant that wrote each corner's spike figures into the sizes from the 60 % duty run instead of the sine survived, because no test ran the spike path's sizing past its refusals.
      - wrong figures in the committed sizes
-     - The figures are picked by ``spike_figures``, which is tested on recorded runs whose figures differ at every duty, rising and falling. The mutant also changes the sizes that a fresh sizing writes (the 60 % run gives 19.15 mA against the sine's 20.01 mA at typical), so ``[[rebuilt]]`` fails on it too.
+     - The figures are picked by ``spike_figures``, which is tested on recorded runs whose figures differ at every duty, rising and falling. A full sizing with the mutant wrote a ``pulsegen_spike.sizes`` with 32 lines changed (19.15 mA against the sine's 20.01 mA at typical), so ``[[rebuilt]]`` fails on it too.
      - ``pulsegen_spike-7.2``, ``pulsegen_spike-7.3``, ``mutants-1.6``
    * - 37
      - A mutant that flipped the sign of the kelvin offset in the headroom deck's base bias survived.
      - a wrong headroom budget and tail drop
-     - The deck's base bias at 85 C and -40 C is compared with VREG minus half the phase offset scaled by absolute temperature. The mutant moves ``tail_drop`` from 1.0364 to 0.9467 V, so ``[[rebuilt]]`` fails on it too.
+     - The deck's base bias at 85 C and -40 C is compared with VREG minus half the phase offset scaled by absolute temperature. The mutant moves ``tail_drop`` from 1.0364 to 0.9467 V, and a full sizing with it wrote a ``pulsegen_spike.sizes`` with 54 lines changed, so ``[[rebuilt]]`` fails on it too.
      - ``pulsegen_spike-7.4``, ``mutants-1.7``
    * - 38
      - A mutant that ran the 20 mismatch samples on a 100 % square clock instead of the sine survived.
      - the samples' figures are not the rows' figures
-     - The final bench's runs are planned by ``run_plan``, which is tested for every corner at every clock and the samples at typical on the sine clock with seeds 1 to 20. On that clock the measurement refuses the first sample (no spike above the rest current), so the mutant's sizing stops and ``make test`` fails too.
+     - The final bench's runs are planned by ``run_plan``, which is tested for every corner at every clock and the samples at typical on the sine clock with seeds 1 to 20. On that clock the measurement refuses the first sample (the peak is 0.03 times the rest current above it), and a full sizing with the mutant stopped there, so ``make test`` fails too.
      - ``pulsegen_spike-7.1``, ``mutants-1.8``
    * - 39
      - A mutant whose printed budget label read 80 % for the 40 % duty run survived, because no test read the printed table.
@@ -373,5 +373,5 @@ After the spike path landed, the sign-off flow and the tests were looked at agai
    * - 40
      - A mutant that fitted t0 on 160 grid points instead of 80 survived.
      - none
-     - None. Refits of three recorded spikes moved I0, t0 and I0 t0 / VT by 1e-8 to 1.4e-7 of their values, so the mutant is equivalent for design purposes. The sizes keep ten digits, so ``[[rebuilt]]`` would still see the change (reasoned, not run).
+     - None. Refits of three recorded spikes moved I0, t0 and I0 t0 / VT by 1e-8 to 1.4e-7 of their values, so the mutant is equivalent for design purposes. The sizes keep ten digits, and a full sizing with the mutant wrote a ``pulsegen_spike.sizes`` with 20 lines changed, so ``[[rebuilt]]`` catches it.
      - none
