@@ -10,7 +10,6 @@ set work [file join $root build tests pulsegen_spike]
 file delete -force $work
 file mkdir $work
 set limits [wellsizer::limits::read $limits_file]
-set spike_sizes [file join $root blocks pulsegen pulsegen_spike.sizes]
 set temps {typical 27 slow_hot_low 85 fast_cold_high -40 slow_cold -40}
 
 set budget_sizes {spike_window 0.2 spike_peak_current 20e-3 spike_t0 95e-12 spike_reference_temperature 27
@@ -64,13 +63,17 @@ proc changed {records position corner duty sampled figure value} {
     return $records
 }
 
-# {status message} of the budget check, its table swallowed
+# {status message} of the budget check; the table it prints is kept in
+# printed_lines instead
 proc budgets {records {headroom ""}} {
     if {$headroom eq ""} {
         set headroom $::budget_headroom
     }
+    set ::printed_lines {}
     rename ::puts ::table_puts
-    proc ::puts {args} {}
+    proc ::puts {args} {
+        lappend ::printed_lines [lindex $args end]
+    }
     try {
         set status [catch {wellsizer::budget::check [pulsegen_spike::spike_budgets $::budget_sizes $records \
             $::limits $::budget_core $headroom]} message]
@@ -341,18 +344,7 @@ test pulsegen_spike-7.4 {the headroom deck biases the pair at VREG less half the
 # The rows the budget check prints, as {name figure} each, its table header
 # dropped. A failed check or a row that does not parse stops the test.
 proc printed {records} {
-    set ::printed_lines {}
-    rename ::puts ::table_puts
-    proc ::puts {args} {
-        lappend ::printed_lines [lindex $args end]
-    }
-    try {
-        set status [catch {wellsizer::budget::check [pulsegen_spike::spike_budgets $::budget_sizes $records \
-            $::limits $::budget_core $::budget_headroom]} message]
-    } finally {
-        rename ::puts {}
-        rename ::table_puts ::puts
-    }
+    lassign [budgets $records] status message
     if {$status} {
         error "the budget check failed: $message"
     }
@@ -447,23 +439,21 @@ test pulsegen_spike-7.7 {each I0 duty row prints the larger of its two sides' de
     }
 } -result {{{15 m} {25 m} {20 m}} {{15 m} {20 m} {25 m}}}
 
-# The committed cell in ngspice
+# The fresh cell in ngspice
 
-proc committed_bench {} {
-    set folder [file join $::work views]
-    if {![file exists [file join $folder pulsegen_spike_tb_spike.spice]]} {
-        set sizes [wellsizer::sizes::read $::spike_sizes]
-        dict for {name text} [pulsegen_spike::views $sizes "pulsegen_spike.test" $::spike_sizes] {
-            write_text [file join $folder $name] $text
+# The netlists that `make signoff` wrote from the fresh views
+proc fresh_bench {} {
+    set folder [file join $::root build pulsegen]
+    foreach name {pulsegen_spike.spice pulsegen_spike_tb_spike.spice} {
+        if {![file exists [file join $folder $name]]} {
+            error "no [file join $folder $name]: the tests read the netlists of `make signoff` (run `make test`)"
         }
-        wellsizer::xschem::netlist [file join $folder pulsegen_spike.sch] $folder
-        wellsizer::xschem::netlist [file join $folder pulsegen_spike_tb_spike.sch] $folder 1
     }
     return $folder
 }
 
 test pulsegen_spike-4.1 {the charge of a simulated spike agrees with I0 t0 ln(1 + T/t0) from its fit} -body {
-    set folder [committed_bench]
+    set folder [fresh_bench]
     set run [file join $::work typical_run]
     set deck [pulsegen_spike::bench_deck [file join $folder pulsegen_spike_tb_spike.spice] \
         [wellsizer::limits::corner $limits typical] 0.5 ""]
@@ -486,21 +476,21 @@ test pulsegen_spike-4.1 {the charge of a simulated spike agrees with I0 t0 ln(1 
 } -match glob -result {1 *}
 
 test pulsegen_spike-4.2 {the PTAT rail at typical is VT ln(128 / 8) times the resistor ratio and the gain} -body {
-    set folder [committed_bench]
-    set committed_spike [wellsizer::sizes::read $spike_sizes]
+    set folder [fresh_bench]
+    set fresh_spike [wellsizer::sizes::read [fresh_file pulsegen_spike.sizes]]
     set netlist [file join $folder pulsegen_spike.spice]
     set deck "* rail at typical\n[wellsizer::spice::corner_lines [wellsizer::limits::corner $limits typical]]\n"
     append deck ".include $netlist\nXDUT VREG 0 0 TAIL pulsegen_spike\nVSUP VREG 0 dc 1.5\nVT TAIL 0 dc 0.5\n"
     append deck ".control\nset num_threads=1\nop\nlet rail = v(xdut.rail)\nprint rail\n.endc\n.end\n"
     set rail [dict get [wellsizer::spice::values [wellsizer::spice::run [file join $::work rail] $deck] rail "rail"] rail]
-    set hand [expr {[thermal 27] * log(double([dict get $committed_spike ptat_many_units]) / [dict get $committed_spike ptat_few_units]) \
-        * [dict get $committed_spike rail_res_ohms] / [dict get $committed_spike ptat_res_ohms] * [dict get $committed_spike rail_gain]}]
+    set hand [expr {[thermal 27] * log(double([dict get $fresh_spike ptat_many_units]) / [dict get $fresh_spike ptat_few_units]) \
+        * [dict get $fresh_spike rail_res_ohms] / [dict get $fresh_spike ptat_res_ohms] * [dict get $fresh_spike rail_gain]}]
     set ratio [expr {$rail / $hand}]
     list [expr {abs($ratio - 1.0) < 0.05}] [format %.3f $ratio]
 } -match glob -result {1 *}
 
 test pulsegen_spike-4.3 {the reference starts from a 1 ns VREG ramp at ss and -40 C} -body {
-    set folder [committed_bench]
+    set folder [fresh_bench]
     set corner [dict create name cold process ss res wcs cap wcs hbt wcs temp -40]
     set netlist [file join $folder pulsegen_spike.spice]
     set deck "* start-up\n[wellsizer::spice::corner_lines $corner]\n.include $netlist\n"
