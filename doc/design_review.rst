@@ -284,7 +284,7 @@ Before the spike path was committed, its design as written and a short account o
      - The first start-up watched the diode node's voltage. A 1 ns or 10 ns VREG ramp at ss and -40 C left the dead cell's diode node at 0.583 V, above the detector's threshold, and the cell stayed off. The running node at ff and 85 C is 0.600 V, so no threshold separates the two.
      - no bias at power-up
      - The start-up compares a copy of the cell's current with a weak sink and kicks the PMOS mirror's gate through an inverter while no current flows. Ramps of 1 ns, 10 ns and 1 us at ss and -40 C, ff and 85 C and tt and 27 C all started in study runs of the cell.
-     - ``pulsegen_spike-4.3`` (the committed cell from a 1 ns ramp at ss and -40 C)
+     - ``pulsegen_spike-4.3`` (the sized cell, as ``make signoff`` netlists it, from a 1 ns ramp at ss and -40 C)
    * - 19
      - The first trial sizes missed the window: 17.6 mA at typical, 63.2 pF at fast_cold_high and 10.1 mA at slow and cold, with sample spreads measured on an earlier 4:32 delta-VBE cell.
      - the spike rows fail
