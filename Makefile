@@ -22,6 +22,7 @@ CORE_GDS := build/layout/pulsegen_core.gds
 CORE_PEX := build/pex/pulsegen_core.spice
 CORE_BENCH := build/bench/core_pulse
 SPIKE_BENCH := build/bench/spike
+PULSE_BENCH := build/bench/pulse
 
 # `make redraw` clears this to remake the views from the committed sizes
 SIZING := size
@@ -51,8 +52,8 @@ extract: layout
 redraw:
 	$(MAKE) extract SIZING=
 
-# The core's pulse bench and the spike bench at the typical corner, on the
-# schematics netlisted from the committed sizes
+# The core's pulse bench, the spike bench and the generator's pulse bench at
+# the typical corner, on the schematics netlisted from the committed sizes
 bench:
 	$(MAKE) views SIZING= SIZES=$(BLOCK) OUT=build/views
 	$(run_benches)
@@ -72,6 +73,14 @@ cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SPIKE_BENCH)
 cd $(SPIKE_BENCH) && ngspice -b pulsegen_spike_tb_spike.spice > ngspice.log 2>&1
 @echo "spike at typical, schematic, sine clock:"
 @$(WELLSIZER) measure spike $(SPIKE_BENCH)
+rm -rf $(PULSE_BENCH)
+mkdir -p $(PULSE_BENCH)
+cp build/pulsegen/pulsegen_tb_pulse.spice build/pulsegen/pulsegen_core_inductor3.lib $(PULSE_BENCH)
+cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(PULSE_BENCH)
+cd $(PULSE_BENCH) && ngspice -b pulsegen_tb_pulse.spice > ngspice.log 2>&1
+@echo "pulse at typical, the generator's top cell on its schematic, sine clock,"
+@echo "BIASP and BIASN from bench sources in place of phase control:"
+@$(WELLSIZER) measure pulse $(PULSE_BENCH)
 endef
 
 # A fresh sizing, views, layout and extraction under build/, then the

@@ -8,7 +8,7 @@ T {Pulse testbench of the oscillator core. BTAIL is an ideal stand-in for the sp
 built yet: a rest current plus I0 / (1 + t / t0) from each rising edge of the clock, cut at the falling
 edge, with t0 following absolute temperature so that I0 t0 / VT holds. BIASP and BIASN sit half the
 phase offset above and below VREG, and the offset follows absolute temperature too. The third pulse is
-written to pulse.txt at 1 ps for `wellsizer measure pulse`.} -880 -620 0 0 0.3 0.3 {}
+written to pulse.txt at 1 ps, with the current drawn from VREG, for `wellsizer measure pulse`.} -880 -620 0 0 0.3 0.3 {}
 N -100 10 -880 10 {lab=VREG}
 N -880 10 -880 170 {lab=VREG}
 N -880 230 -880 250 {lab=GND}
@@ -74,9 +74,10 @@ set wr_vecnames
 set wr_singlescale
 tran 1p @\{bench_stop\} @\{bench_start\} 1p
 let vd = v(outp) - v(outn)
-linearize vd
+let ivreg = -i(vsup)
+linearize vd ivreg
 let samples = length(vd)
-wrdata pulse.txt vd
+wrdata pulse.txt vd ivreg
 echo \\"samples $&samples\\" >> pulse.txt
 .endc
 "}

@@ -429,7 +429,7 @@ N 5260 0 5440 0 {lab=VSS}
 C {iopin.sym} -120 -800 0 1 {name=p1 lab=VREG}
 C {iopin.sym} -120 0 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 3220 -500 0 0 {name=p3 lab=CLK}
-C {iopin.sym} 5520 -400 0 0 {name=p4 lab=TAIL}
+C {opin.sym} 5520 -400 0 0 {name=p4 lab=TAIL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -700 0 0 {name=M3
 model=sg13_lv_pmos
 spiceprefix=X

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 100 80 100 {}
-L 4 -80 -10 -80 100 {}
-L 4 80 -10 80 100 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -10 -80 80 {}
+L 4 80 -10 80 80 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=VREG dir=inout sim_pinnumber=1}
 L 4 -80 10 -100 10 {}
 T {VREG} -75 6 0 0 0.2 0.2 {}
@@ -20,8 +20,8 @@ T {VSS} -75 26 0 0 0.2 0.2 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=CLK dir=in sim_pinnumber=3}
 L 4 -80 50 -100 50 {}
 T {CLK} -75 46 0 0 0.2 0.2 {}
-B 5 -102.5 67.5 -97.5 72.5 {name=TAIL dir=inout sim_pinnumber=4}
-L 4 -80 70 -100 70 {}
-T {TAIL} -75 66 0 0 0.2 0.2 {}
-T {@symname} -75 105 0 0 0.25 0.25 {}
+B 5 97.5 7.5 102.5 12.5 {name=TAIL dir=out sim_pinnumber=4}
+L 4 80 10 100 10 {}
+T {TAIL} 75 6 0 1 0.2 0.2 {}
+T {@symname} -75 85 0 0 0.25 0.25 {}
 T {@name} -75 -30 0 0 0.25 0.25 {}

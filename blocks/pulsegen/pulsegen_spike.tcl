@@ -8,7 +8,7 @@ namespace eval ::pulsegen_spike {
         driver_width driver_taper switch_width decoupling supply_band
     }
 
-    variable ports {VREG inout VSS inout CLK in TAIL inout}
+    variable ports {VREG inout VSS inout CLK in TAIL out}
     variable here [file dirname [file normalize [info script]]]
 
     # Slow MOS, HBT and passives at wcs, cold and the low input supply: where

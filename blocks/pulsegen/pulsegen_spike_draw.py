@@ -480,7 +480,7 @@ w("VSS", (QTX, -300), (QTX + 40, -300), (QTX + 40, -250), (QTX, -250))
 w("VSS", (QTX, -270), (QTX, -250))
 to_vss(QTX, -250)
 w("TAIL", (QTX, -330), (QTX, -400), (QTX + 80, -400))
-port("iopin", "p4", "TAIL", QTX + 80, -400, 0, 0)
+port("opin", "p4", "TAIL", QTX + 80, -400, 0, 0)
 
 # N bus, split at every drop
 drops = sorted({C1X, T1, T2, M9X, C2X, QDX})

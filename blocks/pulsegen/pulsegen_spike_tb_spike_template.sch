@@ -17,26 +17,26 @@ N -760 30 -760 250 {lab=GND}
 N -100 50 -640 50 {lab=CLK}
 N -640 50 -640 170 {lab=CLK}
 N -640 230 -640 250 {lab=GND}
-N -100 70 -440 70 {lab=TAIL}
-N -440 70 -440 110 {lab=TAIL}
-N -440 170 -440 250 {lab=#net1}
-N -440 310 -440 330 {lab=GND}
+N 100 10 240 10 {lab=TAIL}
+N 240 10 240 110 {lab=TAIL}
+N 240 170 240 250 {lab=#net1}
+N 240 310 240 330 {lab=GND}
 N -240 170 -240 250 {lab=CELSIUS}
 N -240 310 -240 330 {lab=GND}
 C {pulsegen_spike.sym} 0 0 0 0 {name=XDUT}
 C {devices/vsource.sym} -880 200 0 0 {name=VSUP value="dc \{vreg\}" savecurrent=false}
 C {devices/bsource.sym} -640 200 0 0 {name=BCLK VAR=V FUNC="'squared * square(time) + (1 - squared) * sine(time)'" m=1}
-C {devices/ammeter.sym} -440 140 2 0 {name=VTAIL savecurrent=false}
-C {devices/bsource.sym} -440 280 0 0 {name=BTAIL VAR=V FUNC="'vreg - drop + drop_slope * (temper - tref)'" m=1}
+C {devices/ammeter.sym} 240 140 2 0 {name=VTAIL savecurrent=false}
+C {devices/bsource.sym} 240 280 0 0 {name=BTAIL VAR=V FUNC="'vreg - drop + drop_slope * (temper - tref)'" m=1}
 C {devices/bsource.sym} -240 280 0 0 {name=BTEMP VAR=V FUNC="'temper'" m=1}
 C {devices/gnd.sym} -880 250 0 0 {name=l1 lab=GND}
 C {devices/gnd.sym} -760 250 0 0 {name=l2 lab=GND}
 C {devices/gnd.sym} -640 250 0 0 {name=l3 lab=GND}
-C {devices/gnd.sym} -440 330 0 0 {name=l4 lab=GND}
+C {devices/gnd.sym} 240 330 0 0 {name=l4 lab=GND}
 C {devices/gnd.sym} -240 330 0 0 {name=l5 lab=GND}
 C {devices/lab_pin.sym} -880 10 0 0 {name=l6 lab=VREG}
 C {devices/lab_pin.sym} -640 50 0 0 {name=l7 lab=CLK}
-C {devices/lab_pin.sym} -440 70 0 0 {name=l8 lab=TAIL}
+C {devices/lab_pin.sym} 240 10 0 1 {name=l8 lab=TAIL}
 C {devices/lab_pin.sym} -240 170 0 0 {name=l9 lab=CELSIUS}
 C {devices/code_shown.sym} -880 -540 0 0 {name=MODEL only_toplevel=true
 format="tcleval( @value )"

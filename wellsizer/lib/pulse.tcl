@@ -208,11 +208,35 @@ proc ::wellsizer::pulse::figures {waveform} {
         vpp_mv [expr {$swing / 1e-3}]]
 }
 
-# The figures of a pulse.txt from the testbench, each error naming the file
+# Mean of a current sampled on a uniform step over the whole window, by the
+# trapezoidal rule, so that a window of one period counts each instant once
+proc ::wellsizer::pulse::mean {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        fail "a mean needs two samples or more, not $count"
+    }
+    set sum [expr {([lindex $values 0] + [lindex $values end]) / 2.0}]
+    foreach value [lrange $values 1 end-1] {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / ($count - 1)}]
+}
+
+# The figures of a pulse.txt from the testbench, each error naming the file.
+# Its first column is the differential output vd, and its column ivreg the
+# current that VREG delivers, whose mean over the window is vreg_ma.
 proc ::wellsizer::pulse::measure {path} {
     set waveform [wellsizer::waveform::read $path]
     try {
-        return [figures $waveform]
+        if {[dict get $waveform vector] ne "vd"} {
+            fail "the first vector is [dict get $waveform vector], not vd"
+        }
+        if {![dict exists $waveform columns ivreg]} {
+            fail "no ivreg column, the current drawn from VREG, so vreg_ma cannot be measured"
+        }
+        set figures [figures $waveform]
+        dict set figures vreg_ma [expr {[mean [dict get $waveform columns ivreg]] / 1e-3}]
+        return $figures
     } trap {WELLSIZER PULSE} {message} {
         return -code error -errorcode {WELLSIZER PULSE} [regsub {^pulse: } $message "pulse: $path: "]
     }

@@ -1,4 +1,4 @@
-# One vector against time, as ngspice's wrdata writes it with wr_vecnames and a samples trailer
+# Vectors against time, as ngspice's wrdata writes them with wr_vecnames and a samples trailer
 
 package require Tcl 8.6
 package provide wellsizer::waveform 0.1
@@ -12,8 +12,10 @@ proc ::wellsizer::waveform::fail {message} {
     return -code error -errorcode {WELLSIZER WAVEFORM} "waveform: $message"
 }
 
-# A header `time NAME`, lines of two numbers on a uniform time step and a
-# `samples N` trailer: {vector NAME start SECONDS step SECONDS values LIST}
+# A header `time NAME ...`, lines of a time and one number for each name on
+# a uniform time step, and a `samples N` trailer: {vector NAME start SECONDS
+# step SECONDS values LIST columns {NAME LIST ...}}, where vector and values
+# are the first column's
 proc ::wellsizer::waveform::read {path} {
     variable least
     variable tolerance
@@ -29,11 +31,21 @@ proc ::wellsizer::waveform::read {path} {
     if {![llength $fields]} {
         fail "$path:1: no header line"
     }
-    if {[llength $fields] != 2 || [lindex $fields 0] ne "time"
-            || ![regexp {^[A-Za-z_][^\s]*$} [lindex $fields 1]]} {
-        fail "$path:1: header is not `time NAME`: [lindex $lines 0]"
+    set names [lrange $fields 1 end]
+    if {[llength $fields] < 2 || [lindex $fields 0] ne "time"
+            || [llength [lsearch -all -not -regexp $names {^[A-Za-z_][^\s]*$}]]
+            || [llength [lsort -unique $names]] != [llength $names]} {
+        fail "$path:1: header is not `time NAME ...`: [lindex $lines 0]"
     }
-    set vector [lindex $fields 1]
+    set vector [lindex $names 0]
+    set width [llength $fields]
+    if {$width == 2} {
+        set expected "a time and a value"
+        set garbled "not a pair of plain numbers"
+    } else {
+        set expected "a time and [expr {$width - 1}] values ([join $names {, }])"
+        set garbled "not [expr {$width}] plain numbers"
+    }
 
     # samples up to the trailer
     # Trailing blank lines are set aside first, so a file cut short is
@@ -43,7 +55,7 @@ proc ::wellsizer::waveform::read {path} {
         incr end -1
     }
     set times {}
-    set values {}
+    set columns [lrepeat [llength $names] {}]
     set trailer 0
     set number 1
     foreach line [lrange $lines 1 $end-1] {
@@ -56,14 +68,15 @@ proc ::wellsizer::waveform::read {path} {
         if {![llength $fields]} {
             fail "$path:$number: blank line among the samples"
         }
-        if {[llength $fields] != 2} {
-            fail "$path:$number: expected a time and a value: $line"
+        if {[llength $fields] != $width} {
+            fail "$path:$number: expected $expected: $line"
         }
-        lassign $fields time value
-        if {![wellsizer::design::number $time] || ![wellsizer::design::number $value]} {
-            fail "$path:$number: not a pair of plain numbers: $line"
+        foreach field $fields {
+            if {![wellsizer::design::number $field]} {
+                fail "$path:$number: $garbled: $line"
+            }
         }
-        set time [expr {double($time)}]
+        set time [expr {double([lindex $fields 0])}]
         set count [llength $times]
         if {$count >= 1} {
             set step [expr {$time - [lindex $times end]}]
@@ -77,8 +90,13 @@ proc ::wellsizer::waveform::read {path} {
             }
         }
         lappend times $time
-        lappend values [expr {double($value)}]
+        set index 0
+        foreach value [lrange $fields 1 end] {
+            lset columns $index end+1 [expr {double($value)}]
+            incr index
+        }
     }
+    set values [lindex $columns 0]
 
     # trailer, then blank lines only
     if {!$trailer} {
@@ -104,5 +122,9 @@ proc ::wellsizer::waveform::read {path} {
 
     set start [lindex $times 0]
     set step [expr {([lindex $times end] - $start) / ([llength $times] - 1)}]
-    return [dict create vector $vector start $start step $step values $values]
+    set named {}
+    foreach name $names column $columns {
+        dict set named $name $column
+    }
+    return [dict create vector $vector start $start step $step values $values columns $named]
 }

@@ -90,7 +90,7 @@ test options-1.1 {an explicitly empty -cells is refused with the block's cells} 
     file mkdir [file join $folder out]
     lassign [without_ngspice size pulsegen -cells {} -out [file join $folder out] -work [file join $folder runs]] status output
     list $status $output [contents [file join $folder out]] [contents [file join $folder runs]]
-} -result {1 {wellsizer: -cells names no cell; the cells of pulsegen are pulsegen_core, pulsegen_spike} {} {}}
+} -result {1 {wellsizer: -cells names no cell; the cells of pulsegen are pulsegen_core, pulsegen_spike, pulsegen} {} {}}
 
 test options-2.1 {a read-only -out in size is refused before any tool is looked for} -setup {
     set folder [scratch size_out]

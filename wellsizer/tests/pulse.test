@@ -32,12 +32,13 @@ proc tones {span args} {
     return $values
 }
 
-# A testbench folder holding pulse.txt as the deck writes it
+# A testbench folder holding pulse.txt as the deck writes it, with VREG
+# delivering a steady 1 mA
 proc bench {name values {start 10e-9} {step 1e-12}} {
-    set lines [list " time            vd"]
+    set lines [list " time            vd              ivreg"]
     set i 0
     foreach value $values {
-        lappend lines [format " %.8e  %.8e " [expr {$start + $i * $step}] $value]
+        lappend lines [format " %.8e  %.8e  %.8e " [expr {$start + $i * $step}] $value 1e-3]
         incr i
     }
     lappend lines "samples [llength $values]"
@@ -192,18 +193,22 @@ set gaussian [bench gaussian [tones 5e-9 [list 0.2 12.5e-9 $sigma 6e9]]]
 set fwhm_closed [expr {2.0 * $sigma * sqrt(2.0 * log(2.0))}]
 set bw_closed [expr {sqrt(log(10.0)) / ($pi * $sigma)}]
 
-test pulse-1.1 {the command prints the four figures in order and nothing else} -body {
+test pulse-1.1 {the command prints the five figures in order and nothing else} -body {
     lassign [measure pulse $gaussian] status out errors
     set ::measured [figures $out]
     list $status [dict keys $::measured] $errors
-} -result {0 {fc_ghz bw10_mhz fwhm_ns vpp_mv} {}}
+} -result {0 {fc_ghz bw10_mhz fwhm_ns vpp_mv vreg_ma} {}}
 
 test pulse-1.2 {figures are plain decimals with four significant digits} -body {
     lmap value [dict values $measured] {
         expr {[regexp {^[0-9]+(\.[0-9]+)?$} $value]
             && [string length [string trimleft [string map {. {}} $value] 0]] == 4}
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
+
+test pulse-1.10 {a steady 1 mA delivered by VREG reads as vreg_ma 1} -body {
+    dict get $measured vreg_ma
+} -result 1.000
 
 test pulse-1.3 {centre frequency within 2 % of the carrier} -body {
     expr {[ratio [expr {[dict get $measured fc_ghz] * 1e9}] 6e9] < 0.02}
@@ -400,7 +405,7 @@ foreach {number name pattern} {
     5.12 no_trailer         {pulse.txt: no `samples N` line}
     5.13 gap                {pulse.txt:52: time step 1.1e-10 differs}
     5.14 few_samples        {pulse.txt: 99 samples, fewer than 100}
-    5.15 no_header          {pulse.txt:1: header is not `time NAME`}
+    5.15 no_header          {pulse.txt:1: header is not `time NAME \.\.\.`}
 } {
     test pulse-$number "$name is refused" -body {
         refused $pattern pulse [case $name]
@@ -462,6 +467,52 @@ test pulse-6.7 {a trailer one above or one below the count is refused} -body {
         catch {wellsizer::waveform::read [file join $folder pulse.txt]}
     }
 } -result {1 1}
+
+# The current drawn from VREG: its column and its mean
+
+test pulse-6.8 {a record without the VREG current is refused, naming the file} -body {
+    refused {case_good/pulse.txt: no ivreg column, the current drawn from VREG} pulse [case good]
+} -result {1 {} 1 1}
+
+# The Gaussian's record with one line changed: number pattern replacement
+proc changed {name number pattern replacement} {
+    set lines [split [read_text [file join $::gaussian pulse.txt]] \n]
+    set line [lindex $lines $number-1]
+    if {![regsub $pattern $line $replacement line]} {
+        error "line $number does not match $pattern"
+    }
+    write_text [file join $::work $name pulse.txt] [join [lreplace $lines $number-1 $number-1 $line] \n]
+    return [file join $::work $name]
+}
+
+test pulse-6.9 {a garbled VREG current is refused with its line} -body {
+    refused {garbled/pulse.txt:50: not 3 plain numbers} pulse [changed garbled 50 {1\.0+e-03 $} {1.0e-03.5 }]
+} -result {1 {} 1 1}
+
+test pulse-6.10 {a line without its VREG current is refused} -body {
+    refused {short/pulse.txt:40: expected a time and 2 values \(vd, ivreg\)} pulse [changed short 40 {1\.0+e-03 $} {}]
+} -result {1 {} 1 1}
+
+test pulse-6.11 {a VREG current that is not a number is refused} -body {
+    refused {nan_current/pulse.txt:60: not 3 plain numbers} pulse [changed nan_current 60 {1\.0+e-03 $} {nan }]
+} -result {1 {} 1 1}
+
+test pulse-6.12 {a record whose first column is not vd is refused} -body {
+    refused {swapped/pulse.txt: the first vector is ivreg, not vd} pulse [changed swapped 1 {vd(\s+)ivreg} {ivreg\1vd}]
+} -result {1 {} 1 1}
+
+test pulse-6.13 {a header naming a column twice is refused} -body {
+    refused {twice/pulse.txt:1: header is not `time NAME \.\.\.`} pulse [changed twice 1 {ivreg} {vd}]
+} -result {1 {} 1 1}
+
+test pulse-6.14 {the mean of a current counts the window's ends by half, larger first or last} -body {
+    list [format %.4f [wellsizer::pulse::mean {3.0 1.0 1.0 1.0}]] [format %.4f [wellsizer::pulse::mean {1.0 1.0 1.0 3.0}]] \
+        [format %.4f [wellsizer::pulse::mean {1.0 3.0 1.0 1.0}]]
+} -result {1.3333 1.3333 1.6667}
+
+test pulse-6.15 {a mean of one sample is refused} -body {
+    wellsizer::pulse::mean {1.0}
+} -returnCodes error -result {pulse: a mean needs two samples or more, not 1}
 
 # Pulses the figures refuse
 

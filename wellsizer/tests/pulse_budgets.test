@@ -99,6 +99,15 @@ foreach {number position value status} {
     } -result $status
 }
 
+test pulse_budgets-3.5 {a window edge's FWHM over the budget but under the row is no budget miss and no row miss} -body {
+    # 0.462 ns at slow_hot_low on the window's long edge, where the half level
+    # fell on a shoulder of the envelope (design review, finding 26)
+    lmap position {first last} {
+        set records [changed [passing] window $position fwhm_ns 0.462]
+        list [lindex [budgets $records] 0] [pulsegen_core::window_misses $records $limits]
+    }
+} -result {{0 {}} {0 {}}}
+
 # Quench authority at least 1.3 at every corner
 
 foreach {number corner t0 ratio status} {

@@ -13,7 +13,9 @@ proc sizes {name args} {
     set folder [file join $::work $name]
     file delete -force $folder
     variant $::committed_sizes [file join $folder pulsegen_core.sizes] {*}$args
-    file copy [file join $::root blocks pulsegen pulsegen_spike.sizes] $folder
+    foreach name {pulsegen_spike.sizes pulsegen.sizes} {
+        file copy [file join $::root blocks pulsegen $name] $folder
+    }
     return $folder
 }
 
@@ -186,7 +188,7 @@ test views-3.2 {the testbench runs on its own with ngspice -b and writes a pulse
         cd $here
     }
     lassign [wellsizer measure pulse $folder] measured output
-    list $status $measured [regexp -all -line {^(fc_ghz|bw10_mhz|fwhm_ns|vpp_mv) = [0-9.]+$} $output]
-} -result {0 0 4}
+    list $status $measured [regexp -all -line {^(fc_ghz|bw10_mhz|fwhm_ns|vpp_mv|vreg_ma) = [0-9.]+$} $output]
+} -result {0 0 5}
 
 cleanupTests

@@ -1,0 +1,89 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Pulse testbench of the generator's top cell. CLK is a sine from 0 to VREG when duty is 0 and a square
+clock of that duty otherwise, both rising through VREG / 2 a quarter period after each period starts.
+BBP and BBN are bench stand-ins for phase control, which is not built yet: they hold BIASP and BIASN half
+the phase offset above and below VREG, and the offset follows absolute temperature. VREG sits at the low
+end of the LDO's band for the low input supply and at the high end for the high one. The third period is
+written to pulse.txt at 1 ps, with the current drawn from VREG, for `wellsizer measure pulse`.} -880 -720 0 0 0.3 0.3 {}
+N -100 10 -880 10 {lab=VREG}
+N -880 10 -880 170 {lab=VREG}
+N -880 230 -880 250 {lab=GND}
+N -100 30 -760 30 {lab=GND}
+N -760 30 -760 250 {lab=GND}
+N -100 50 -640 50 {lab=CLK}
+N -640 50 -640 170 {lab=CLK}
+N -640 230 -640 250 {lab=GND}
+N -100 70 -440 70 {lab=BIASP}
+N -440 70 -440 170 {lab=BIASP}
+N -440 230 -440 250 {lab=GND}
+N -100 90 -240 90 {lab=BIASN}
+N -240 90 -240 170 {lab=BIASN}
+N -240 230 -240 250 {lab=GND}
+N 100 10 360 10 {lab=OUTP}
+N 360 10 360 170 {lab=OUTP}
+N 360 230 360 250 {lab=GND}
+N 100 30 220 30 {lab=OUTN}
+N 220 30 220 170 {lab=OUTN}
+N 220 230 220 250 {lab=GND}
+C {pulsegen.sym} 0 0 0 0 {name=XDUT}
+C {devices/vsource.sym} -880 200 0 0 {name=VSUP value="dc \{vreg\}" savecurrent=false}
+C {devices/bsource.sym} -640 200 0 0 {name=BCLK VAR=V FUNC="'squared * square(time) + (1 - squared) * sine(time)'" m=1}
+C {devices/bsource.sym} -440 200 0 0 {name=BBP VAR=V FUNC="'vreg + offset / 2 * ptat(temper)'" m=1}
+C {devices/bsource.sym} -240 200 0 0 {name=BBN VAR=V FUNC="'vreg - offset / 2 * ptat(temper)'" m=1}
+C {devices/res.sym} 360 200 0 0 {name=RLP value=@\{load_resistance\} footprint=1206 device=resistor m=1}
+C {devices/res.sym} 220 200 0 0 {name=RLN value=@\{load_resistance\} footprint=1206 device=resistor m=1}
+C {devices/gnd.sym} -880 250 0 0 {name=l1 lab=GND}
+C {devices/gnd.sym} -760 250 0 0 {name=l2 lab=GND}
+C {devices/gnd.sym} -640 250 0 0 {name=l3 lab=GND}
+C {devices/gnd.sym} -440 250 0 0 {name=l4 lab=GND}
+C {devices/gnd.sym} -240 250 0 0 {name=l5 lab=GND}
+C {devices/gnd.sym} 360 250 0 0 {name=l6 lab=GND}
+C {devices/gnd.sym} 220 250 0 0 {name=l7 lab=GND}
+C {devices/lab_pin.sym} -880 10 0 0 {name=l8 lab=VREG}
+C {devices/lab_pin.sym} -640 50 0 0 {name=l9 lab=CLK}
+C {devices/lab_pin.sym} -440 70 0 0 {name=l10 lab=BIASP}
+C {devices/lab_pin.sym} -240 90 0 0 {name=l11 lab=BIASN}
+C {devices/lab_pin.sym} 360 10 0 1 {name=l12 lab=OUTP}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l13 lab=OUTN}
+C {devices/code_shown.sym} -880 -540 0 0 {name=MODEL only_toplevel=true
+format="tcleval( @value )"
+value="
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include pulsegen_core_inductor3.lib
+"}
+C {devices/code_shown.sym} -80 -600 0 0 {name=NGSPICE only_toplevel=true
+value="
+.param vdd=3.3 duty=0
+.param squared=\{duty > 0 ? 1 : 0\}
+.param vreg=\{vdd < 3.0 ? @\{supply_low\} : (vdd > 3.45 ? @\{supply_high\} : @\{supply\})\}
+.param period=@\{bench_period\} edge=@\{clock_edge\} tref=@\{spike_reference_temperature\}
+.param offset=@\{phase_offset\}
+.option reltol=1e-4
+.func ptat(celsius) \{(celsius + 273.15) / (tref + 273.15)\}
+.func phase(t) \{t - period * floor(t / period)\}
+.func ramp(x) \{min(1, max(0, x))\}
+.func rising(t) \{phase(t - period / 4 + edge / 2)\}
+.func square(t) \{vreg * (ramp(rising(t) / edge) - ramp((rising(t) - duty * period) / edge))\}
+.func sine(t) \{vreg / 2 * (1 + sin(2 * pi * (t - period / 4) / period))\}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 1p @\{bench_stop\} @\{bench_start\} 10p
+let vd = v(outp) - v(outn)
+let ivreg = -i(vsup)
+linearize vd ivreg
+let samples = length(vd)
+wrdata pulse.txt vd ivreg
+echo \\"samples $&samples\\" >> pulse.txt
+.endc
+"}
+C {devices/title.sym} -640 360 0 0 {name=l14 author=""}

@@ -1,20 +1,21 @@
 # wellsizer
 
-wellsizer is a Tcl tool that sizes the transistors, resistors and tank of an analog block from design equations and short ngspice runs on the kit's models, and writes the block's xschem schematic, symbol and models. It is proved on an impulse-radio UWB pulse generator on IHP SG13G2. This release holds two cells of the generator. The oscillator core is a cross-coupled npn13G2 pair on the kit's centre-tapped inductor3, with its tank, load tap, quench resistor and base network, sized by wellsizer against its own pulse testbench, drawn by a KLayout script, extracted, and run through the sign-off command. Its testbench drives the core's tail from an ideal stand-in for the spike path, so its figures are the core's and not the generator's. The spike path turns each rising CLK edge into the tail current the core was sized for: a Schmitt trigger, a driver on a PTAT rail, a speed-up capacitor into an npn13G2 mirror, a delta-VBE reference and a reset to a replica diode. It is sized at transistor level against its own spike testbench and signed off on its schematic, since its layout is not drawn yet.
+wellsizer is a Tcl tool that sizes the transistors, resistors and tank of an analog block from design equations and short ngspice runs on the kit's models, and writes the block's xschem schematic, symbol and models. It is proved on an impulse-radio UWB pulse generator on IHP SG13G2. This release holds two cells of the generator and its top cell. The oscillator core is a cross-coupled npn13G2 pair on the kit's centre-tapped inductor3, with its tank, load tap, quench resistor and base network, sized by wellsizer against its own pulse testbench, drawn by a KLayout script, extracted, and run through the sign-off command. Its testbench drives the core's tail from an ideal stand-in for the spike path, so its figures are the core's and not the generator's. The spike path turns each rising CLK edge into the tail current the core was sized for: a Schmitt trigger, a driver on a PTAT rail, a speed-up capacitor into an npn13G2 mirror, a delta-VBE reference and a reset to a replica diode. It is sized at transistor level against its own spike testbench and signed off on its schematic, since its layout is not drawn yet. The top cell `pulsegen` joins the two at TAIL, and its pulse testbench drives it from CLK and measures the specification's pulse rows and the draw from VREG on its schematic. Phase control is not built yet, so the top cell brings out BIASP and BIASN and the testbench drives them from bench sources.
 
 ## Setting up and running
 
 On a fresh machine of the project's kind (ngspice, xschem, KLayout, Magic, netgen and the IHP SG13G2 kit under `$PDK_ROOT`), two commands do everything:
 
     make        # sizes the core and the spike path, prints each budget with its margin, writes the views,
-                # draws and extracts the core's layout, and runs both cells' testbenches at the typical corner
+                # draws and extracts the core's layout, and runs the core's and the spike path's testbenches
+                # and the generator's pulse testbench at the typical corner
     make test   # sizes and draws again under build/, runs `signoff run signoff/pulsegen.toml`, then the tool's tests
 
 `make` writes the sizes files and the generated views (schematics, symbols, testbenches, the inductor model and the spike path's drawn template) into `blocks/pulsegen/`, where they are committed, so a designer updates the committed files with it. Everything else it makes goes under `build/`: the netlists in `build/pulsegen/`, the layout in `build/layout/`, the extracted netlist in `build/pex/`, the run folders in `build/wellsizer/` and the testbench runs in `build/bench/`.
 
 `make test` leaves the checkout as it was. It sizes and writes the views into `build/fresh/` (run folders in `build/fresh/runs/`), draws and extracts from those sizes, and then runs `signoff run signoff/pulsegen.toml`, whose `[[rebuilt]]` entries compare every committed generated file with the one just written into `build/fresh/`. A committed view that no longer follows from the design and the recipes therefore fails the sign-off run. The sign-off command reads a file named `.lib` as Liberty, so its comparison of the inductor model stays open in `signoff/pending` and test `pulsegen-1.2` compares that file instead. The tool's tests then read that same fresh sizing and its run folders rather than sizing again, and write their own files under `build/tests/`. `make signoff` is the first half of this, and `make unit` the tests alone, on what `make signoff` left in `build/fresh/`.
 
-`.ci/run` installs the Debian packages that the build uses, calls `make test`, prints how long it took, and fails when the checkout was changed. `make bench` runs the core's pulse testbench and the spike testbench at the typical corner on the views of the committed sizes, without sizing (the views go to `build/views/`). `make redraw` remakes the views, the layout and the extraction from the committed sizes without sizing again (the quench fault's build uses it).
+`.ci/run` installs the Debian packages that the build uses, calls `make test`, prints how long it took, and fails when the checkout was changed. `make bench` runs the core's pulse testbench, the spike testbench and the generator's pulse testbench at the typical corner on the views of the committed sizes, without sizing (the views go to `build/views/`). `make redraw` remakes the views, the layout and the extraction from the committed sizes without sizing again (the core's quench fault builds with it), and `make views SIZING=` the views alone (the generator's quench fault builds with it).
 
 Every committed generated file must come out byte for byte the same in any folder and on any run, because `[[rebuilt]]` compares them exactly. xschem writes the absolute path of each schematic into its netlists, so netlists are never committed.
 
@@ -42,7 +43,7 @@ Only a run of `signoff run signoff/pulsegen.toml` whose last line is SIGNOFF PAS
 | `tests/cases/` | test inputs written for the project |
 | `tests/mutants/` | deliberate test bugs, each applied to a copy of the tool by `wellsizer/tests/mutants.test` |
 | `tests/faults/` | deliberate test bugs planted by the sign-off command's `[[fault]]` entries |
-| `doc/` | the design descriptions of the core (`design.rst`) and of the spike path (`spike_path.rst`), the design review, `plot_pulse.py` (numpy and matplotlib), which plots one `pulse.txt` of the pulse testbench with its envelope and spectrum (`pulsegen_core_pulse.png` is its plot of the sign-off command's typical run), and `plot_spike.py`, which plots `spike.txt` files of the spike testbench against the spike the core was sized for (`spike_path.png`) |
+| `doc/` | the design descriptions of the core (`design.rst`), the spike path (`spike_path.rst`) and the top cell with its pulse testbench (`generator.rst`), the design review, `plot_pulse.py` (numpy and matplotlib), which plots one `pulse.txt` of the pulse testbench with its envelope and spectrum (`pulsegen_core_pulse.png` is its plot of the sign-off command's typical run), and `plot_spike.py`, which plots `spike.txt` files of the spike testbench against the spike the core was sized for (`spike_path.png`) |
 
 The files of the oscillator core, `pulsegen_core`:
 
@@ -72,16 +73,27 @@ The files of the spike path, `pulsegen_spike`:
 | `pulsegen_spike_tb_spike_template.sch` | the drawn spike testbench | |
 | `pulsegen_spike_tb_spike.sch` | the spike testbench (`spike` in `signoff/pulsegen.toml`), netlisted to `build/pulsegen/pulsegen_spike_tb_spike.spice` | `wellsizer views pulsegen` |
 
+The files of the top cell, `pulsegen`:
+
+| file | holds | written by |
+|---|---|---|
+| `pulsegen.tcl` | the recipe: the testbench's settings taken from the two cells' sizes, which must agree, and the size checks | |
+| `pulsegen_template.sch` | the drawn top cell: the spike path and the core side by side, TAIL as a wire | |
+| `pulsegen.sizes` | the settings its testbench takes from the two cells | `wellsizer size pulsegen` |
+| `pulsegen.sch`, `pulsegen.sym` | schematic and symbol | `wellsizer views pulsegen` |
+| `pulsegen_tb_pulse_template.sch` | the drawn pulse testbench, with its settings as placeholders | |
+| `pulsegen_tb_pulse.sch` | the generator's pulse testbench (`pulse` in `signoff/pulsegen.toml`), netlisted to `build/pulsegen/pulsegen_tb_pulse.spice` | `wellsizer views pulsegen` |
+
 ## wellsizer commands
 
 | command | does |
 |---|---|
-| `wellsizer size BLOCK` | for each cell of the block in name order, characterises the devices, sizes the cell, runs its testbench at every corner (the core's pulse testbench; the spike testbench at four clocks and over 20 mismatch samples), prints each budget with its margin and writes `blocks/BLOCK/CELL.sizes`; a cell may read the sizes of the cells before it |
+| `wellsizer size BLOCK` | for each cell of the block in name order, characterises the devices, sizes the cell, runs its testbench at every corner (the core's pulse testbench; the spike testbench at four clocks and over 20 mismatch samples), prints each budget with its margin and writes `blocks/BLOCK/CELL.sizes`; a cell may read the sizes of the cells before it. The top cell, named after the block, comes last and takes its testbench's settings from the others |
 | `wellsizer views BLOCK` | reads and checks every cell's sizes, then writes each cell's schematic, symbol, testbenches and models, and netlists the schematics into `build/BLOCK/` (a testbench, named `*_tb_*`, as a whole deck with a title line, beside the models it includes) |
-| `wellsizer measure pulse DIR` | reads the `pulse.txt` that the pulse testbench wrote in DIR and prints `fc_ghz`, `bw10_mhz`, `fwhm_ns` and `vpp_mv` as `name = value`; the sign-off command runs it as the testbench's post script |
+| `wellsizer measure pulse DIR` | reads the `pulse.txt` that a pulse testbench (the core's or the generator's) wrote in DIR, with the differential output `vd` and the current `ivreg` that VREG delivers, and prints `fc_ghz`, `bw10_mhz`, `fwhm_ns`, `vpp_mv` and `vreg_ma` (the mean of `ivreg` over the window, one clock period) as `name = value`; the sign-off command runs it as the testbench's post script |
 | `wellsizer measure spike DIR` | reads the `spike.txt` and `temperature.txt` that the spike testbench wrote in DIR, fits I0 / (1 + t/t0) from the peak to a tenth of it, and prints `i0_ma`, `t0_ps`, `ctail_pf` (I0 t0 / VT), `fit_error`, `charge_pc` and `rest_ua`; a fit error above 0.1 is refused as a poor fit |
 
-A cell's recipe is `blocks/BLOCK/BLOCK.tcl` or `blocks/BLOCK/BLOCK_PART.tcl`, in a namespace named after the cell, with its design choices (`choices`) and the procedures `size`, `check` and `views`. The tool finds the recipes by that name alone, so a new cell needs no change to the tool.
+A cell's recipe is `blocks/BLOCK/BLOCK_PART.tcl`, or `blocks/BLOCK/BLOCK.tcl` for the top cell, in a namespace named after the cell, with its design choices (`choices`) and the procedures `size`, `check` and `views`. The tool finds the recipes by that name alone, so a new cell needs no change to the tool.
 
 | option | command | default |
 |---|---|---|
