@@ -542,11 +542,11 @@ Rules for the parts still to come
 
 These rules come from the reviews of the design as written before it was built (the design review, sections "Second review" and "Review of the second core") and bind the parts that are not built yet. Each stays on the pending list until its part is built and the case is run.
 
-The spike path holds I0 and I0 t0 / VT each within 20 % of the nominal (20 mA, and t0 of 95 ps at 27 C following absolute temperature) at every corner and over 20 fixed-seed mismatch samples, because the core's rows were checked across that window and no wider. The spike path is now built to this rule (``doc/spike_path.rst``), and it holds the window at the corners of the limits file and over the samples but not at the project's slow and cold corner.
+The spike path holds I0 and I0 t0 / VT each within 20 % of the nominal (20 mA, and t0 of 95 ps at 27 C following absolute temperature) at every corner and over 20 fixed-seed mismatch samples, because the core's rows were checked across that window and no wider. The spike path is now built to this rule (``doc/spike_path.rst``), and it holds the window at the corners of the limits file and over the samples but not at the project's slow and cold and fast and hot corners.
 
-The generator's pulse bench also runs with the clock at 40 % and 60 % duty.
+The generator's pulse bench also runs with the clock at 40 % and 60 % duty. It is built now, with the top cell (``doc/generator.rst``).
 
-The specification's pulse rows are measured on the generator driven from CLK, never on the core with the stand-in spike. The specification's quench fault is judged there on ``envelope_fwhm``.
+The specification's pulse rows are measured on the generator driven from CLK, never on the core with the stand-in spike. The specification's quench fault is judged there on ``envelope_fwhm``. Both are built now, on the top cell's schematic (``doc/generator.rst``).
 
 The LDO is held to the 3 % band of VREG after the clock starts and after it stops, without the preload source, at every corner and with 100 and 250 pF of decoupling. Its loop and the decoupling capacitor are sized for this. An LDO start-up bench ramps VIN from zero, fast and slow, at every corner and at slow and cold, and VREG must settle within 3 % and never exceed 1.65 V.
 

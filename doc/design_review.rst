@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design of the pulse generator was worked through twice, as written, before the parts it concerns were built. The first review ran short ngspice cases on the kit's models, and its findings were folded into the written design before any sizing. The second review was a reading of the written design and the specification, with nothing simulated. The first core, as it landed, was then tried as a new user would try it. When the design moved to a second core, a fresh review of the revised design gave findings 8 to 12, and building the second core turned up five more cases of its own. Findings 13 to 16 come from the review of the spike path and phase offset as designed, and findings 17 to 21 from a review of the spike path as first built. Findings 24 and 29 and cases 31 to 40 come from a second look at the sign-off flow and the tests after the spike path landed. Each finding is a row below, with the run or test that covers it in this project. A finding whose part is not built yet, or whose case still fails, names the row of ``signoff/pending`` that holds it open.
+The design of the pulse generator was worked through twice, as written, before the parts it concerns were built. The first review ran short ngspice cases on the kit's models, and its findings were folded into the written design before any sizing. The second review was a reading of the written design and the specification, with nothing simulated. The first core, as it landed, was then tried as a new user would try it. When the design moved to a second core, a fresh review of the revised design gave findings 8 to 12, and building the second core turned up five more cases of its own. Findings 13 to 16 come from the review of the spike path and phase offset as designed, and findings 17 to 21 from a review of the spike path as first built. Findings 24 and 29 and cases 31 to 40 come from a second look at the sign-off flow and the tests after the spike path landed, and findings 22, 23, 25 to 28 and 30 from runs of the joined generator and a review of the generator's pulse end and power. Each finding is a row below, with the run or test that covers it in this project. A finding whose part is not built yet, or whose case still fails, names the row of ``signoff/pending`` that holds it open.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - Tripling the quench resistor moved the FWHM from 0.28 to 0.37 ns with the direct-drive tank, which the 0.5 ns row cannot catch.
      - the fault entry fails
      - With the tap, the quench resistor is the largest loss across the tank. wellsizer checks this as a budget at every sizing run (11.29 mS against the load's 2.5 mS in the sizing run at commit 204fbdf).
-     - the budget in ``wellsizer size pulsegen``. The core's fault is built and still not caught (below, "Found while building the second core", case 2, and ``pulsegen:faults:quench_tripled``), and the generator's is not built yet (``wellsizer:fault:quench_generator``).
+     - the budget in ``wellsizer size pulsegen``. The core's fault is built and still not caught (below, "Found while building the second core", case 2, and ``pulsegen:faults:quench_tripled``), and the generator's is built and not caught either (``pulsegen:faults:quench_generator``, finding 22 below).
    * - 5
      - .noise at the critical current sees a lossless tank and returns nan.
      - the noise step breaks
@@ -69,7 +69,7 @@ Every case below holds for the design as written before it was built. Each conce
      - The speed-up capacitor passes no net charge, so the charge of each spike must come back through the parallel resistor while CLK is low. Referred to the tail that is at most the rest current, about 1.7 pC in 2.5 ns against the 4.4 pC a spike needs, so only the first pulse is strong. A shunt resistor that closes the gap makes the peak follow the clock's duty.
      - blocks the amplitude row after the first pulses
      - The speed-up capacitor is reset to a defined voltage by a switch in every low phase, the spike is sized from that charge, and the pulse bench also runs at 40 % and 60 % duty.
-     - not built yet (``wellsizer:review:spike_recovery``)
+     - the spike rows at 40 % and 60 % duty (I0 within 0.9 % of 50 % at the corners of the limits file), and the generator's pulse testbench at 40 % and 60 % duty, where the project's rows ``centre_frequency_duty``, ``bandwidth_10db_duty``, ``envelope_fwhm_duty`` and ``amplitude_duty`` hold on the top cell's schematic at every corner (228.3 mV at least, at slow_cold and 60 %) in the signoff run of ``doc/generator.rst``; they stay pending for the missing layout
    * - 2
      - When the clock starts, the generator's load steps from 0.05 mA to about 1.1 mA, and VREG leaves its 3 % band within about 6 ns, long before a capless LDO responds. When the clock stops, the surplus current lifts VREG past 1.65 V. No listed figure covers either, and the benches preload the LDO.
      - thin-oxide overstress and lost pulses
@@ -304,7 +304,7 @@ Before the spike path was committed, its design as written and a short account o
 Review of the sign-off flow, bad input and mutants
 --------------------------------------------------
 
-After the spike path landed, the sign-off flow and the tests were looked at again, alongside a review of the generator's pulse end and power whose findings are numbered 22 to 30. Findings 24 and 29 concern the flow and are built now. The others belong to the top cell, the core's redesign and the spike path's cut, and are added with those parts. A probe of 45 bad inputs to wellsizer and the Makefile handled 39 well, and a draw of 12 mutants of the recipes and the library left five alive. The cases that the probe and the draw found are numbered from 31.
+After the spike path landed, the sign-off flow and the tests were looked at again, alongside a review of the generator's pulse end and power whose findings are numbered 22 to 30. Findings 24 and 29 concern the flow and are built now. The others came with the top cell and are in the next section. A probe of 45 bad inputs to wellsizer and the Makefile handled 39 well, and a draw of 12 mutants of the recipes and the library left five alive. The cases that the probe and the draw found are numbered from 31.
 
 .. list-table::
    :header-rows: 1
@@ -375,3 +375,53 @@ After the spike path landed, the sign-off flow and the tests were looked at agai
      - none
      - None. Refits of three recorded spikes moved I0, t0 and I0 t0 / VT by 1e-8 to 1.4e-7 of their values, so the mutant is equivalent for design purposes. The sizes keep ten digits, and a full sizing with the mutant wrote a ``pulsegen_spike.sizes`` with 20 lines changed, so ``[[rebuilt]]`` catches it.
      - none
+
+Review of the generator's pulse end and power
+---------------------------------------------
+
+After the second core and the spike path landed, a bench that joined the spike path's schematic to the core's extracted netlist and drove it from a 200 MHz sine, and short runs of the extracted core with an ideal spike, probed the core's quench fault and the generator's draw from VREG. Findings 22, 23 and 25 come from those runs, and their figures are theirs. The design was then revised, and the revision, as written before it was built, was given, with the requirements alone, to one fresh reviewer, who worked cases on a stand-in of its numbers: two npn13G2 with Nx 8 cross-coupled through 250 fF, 1 kohm base resistors at VREG plus and minus 50 mV, a 0.49 pF tank at 6.02 GHz with the coil, tap and base losses lumped (a Q of 5.06 without the quench resistor), a quench share of 0.60 (loaded Q 2.02) and an ideal 16 mA, 95 ps spike cut at 1 ns. Findings 26 to 28 and 30 come from that review. Findings 24 and 29 belong to the same numbering and are in the section above. The top cell and its pulse testbench are built now, so findings 23 and 25 are measured by the project. The core's redesign, the spike's cut and the LDO are not built, so findings 22, 26 to 28 and 30 stay open on the pending rows named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 22
+     - The core's sizing holds the quench authority as a ratio, the faulted FWHM over the nominal one at least 1.3, which the second core meets at 1.59 to 1.63. Yet its extracted faulted FWHM is 0.344 to 0.393 ns, so the specification's fault goes uncaught. For every ideal spike from 12 to 20 mA with t0 from 95 to 150 ps the core's nominal FWHM stayed at 0.19 to 0.26 ns and the faulted one at or below 0.44 ns. The tank's loaded Q of about 1.0 sets the pulse's length, and its other losses cap what the fault can do.
+     - a fault of the specification uncaught
+     - The core is to be redesigned so that the quench resistor takes most of the tank's loss: a loaded Q near 2, the other losses at a Q of 5 or more and a quench share of at least 0.6. The faulted FWHM is to be budgeted against the limit, at least 0.55 ns at the corner where it is longest, with the nominal FWHM still at most 0.40 ns. With the load tap stepped up about six times by hand, a 16 mA spike cut at 1 ns gave 0.32 to 0.38 ns nominal and 0.47 to 0.545 ns faulted. Not built yet. On the generator's top cell the fault is now planted too (``quench_generator``) and not caught: the faulted FWHM on the schematic is 0.2954 to 0.4794 ns over the five corners.
+     - the fault run of ``doc/generator.rst``, section "Quench fault"; pending rows ``pulsegen:faults:quench_generator``, ``pulsegen:faults:quench_tripled`` and ``wellsizer:review:pulse_end``
+   * - 23
+     - The joined generator drew 2.64 mA from VREG at typical, 2.87 mA at slow_hot_low, 2.33 mA at fast_cold_high and 2.02 mA at slow and cold (200 MHz sine). With phase control and the LDO that is about 9.4 mW at 3.3 V and 10.3 mW at 3.6 V, above the power row's 9.8 mW at the hot high-supply crossing. The hyperbola's tail after the pulse carries 40 % of the spike's charge, and the spike path's own circuits take 1.06 mA (0.31 mA with the clock stopped).
+     - the power row fails
+     - The spike is to be cut a fixed delay after its edge, after the faulted pulse has ended (an ideal 20 mA spike cut at 0.4 ns lowered the core's draw from 1.55 to 0.92 mA with its pulse unchanged), the higher-Q tank lowers the peak, and the spike path's own draw is budgeted at 0.45 mA. The generator's mean draw from VREG is held at 1.6 mA at every corner by the project's row ``draw_from_vreg`` on the pulse testbench, built now. It measures 2.022 to 3.339 mA on the top cell's schematic and misses at every corner.
+     - ``draw_from_vreg`` in the signoff run (``doc/generator.rst``, section "Draw from VREG"), ``generator-2.1`` and ``generator-2.2`` for the measurement; pending rows ``pulsegen:spec:draw_from_vreg/schematic``, ``pulsegen:spec:power`` and ``wellsizer:review:spike_cut``
+   * - 25
+     - The spike path's window was checked at the three corners of the limits file and at slow and cold, but not at fast and hot, a crossing that the specification's ranges allow. At ff, bcs and 85 C its peak was 27.9 mA with VREG at 1.455 V and 28.9 mA at 1.545 V, against the window's 24 mA, with a rest current of 0.46 mA, and the spike path itself drew 1.36 to 1.45 mA. The generator there drew 3.25 to 3.34 mA from VREG (vpp 505 mV, FWHM 0.204 ns), about 12.8 mW from 3.6 V with phase control and the LDO.
+     - the spike rows and the power row fail at a crossing that no CI run saw
+     - Fast and hot (ff, bcs, 85 C, input supply 3.6 V) is a corner of ``signoff/pulsegen.toml`` beside slow and cold, so every testbench runs there. The signoff run gives a fitted I0 of 28.55 to 28.89 mA over the four clocks, a rest current of at most 464.4 uA and a draw from VREG of 3.339 mA, while the pulse rows hold on the schematic. The spike path is to be sized against fast and hot as well as slow and cold, which is not built yet.
+     - the fast_hot corner in the signoff run; pending rows ``pulsegen:spec:spike_peak_current/schematic``, ``pulsegen:spec:draw_from_vreg/schematic`` and ``wellsizer:review:spike_cut``
+   * - 26
+     - The revision held the nominal FWHM to 0.8 times the limit at every edge of the spike's window. At slow_hot_low the stand-in gave 0.357 ns with the nominal spike and 0.462 ns at the window's long edge (I0 20 % low, I0 t0 / VT 20 % high, so t0 1.5 times nominal), because the half level fell on a shoulder of the envelope, so the sizing would refuse the revision's own design point.
+     - the sizing refuses the planned point
+     - The 0.8 budget holds on the nominal spike (t0 within 5 % either side), and at the window's edges every row holds its limit. That is how the landed core is sized, and the redesign keeps it.
+     - ``pulse_budgets-3.5`` (0.462 ns on the first and on the last window run is neither a budget miss nor a row miss); the redesign itself is pending as ``wellsizer:review:pulse_end``
+   * - 27
+     - The faulted-FWHM budget was checked with the nominal spike only. At the window's short edge (I0 20 % high, I0 t0 / VT 20 % low) the stand-in's faulted FWHM was 0.502 ns at slow_hot_low and 0.482 ns at typical, caught by 2 ps, so a real spike inside the window can hide the fault.
+     - the specification's fault can go uncaught
+     - At the corner where the faulted FWHM is longest it must also exceed 1.05 times the limit at each window edge, besides 1.1 times with the nominal spike. Not built yet.
+     - pending row ``wellsizer:review:pulse_end``
+   * - 28
+     - The revision's charge figure was wrong: I0 t0 ln(1 + T/t0) at 16 mA, 95 ps and a 1 ns cut is 3.7 pC, not 2.5 pC (the stand-in drew 3.9 pC at typical and 4.3 pC at slow_hot_low), so its power target (1.1 mA, 4.0 mW) and its claim to meet the 4.9 mW stretch row were false. In the stand-in the faulted envelope was still 28 % of its peak at 1 ns, and a 0.4 ns cut cut the faulted FWHM at slow_hot_low from 0.620 to 0.430 ns.
+     - the power target is out of reach, and an early cut hides the fault
+     - The target is 1.0 mA for the tail and 1.5 mA (5.4 mW) in all, and the stretch row needs a peak near 12 mA. The cut comes after the faulted pulse's trailing half-level crossing at the window's long edge and the slowest corner, and is also checked where fast MOS meets slow HBT. Not built yet.
+     - pending rows ``wellsizer:review:spike_cut`` and ``wellsizer:review:pulse_end``
+   * - 30
+     - The LDO was to have a bleeder of about 1.5 mA, the landed generator's step between running and stopped. With the cut spike that step falls to about 0.7 to 1.0 mA, and the LDO study left only 2 mV of band at a 0.24 mA error, so a fixed bleeder would overshoot at clock stop.
+     - VREG leaves its band at clock stop
+     - The bleeder is to be sized from the simulated draw from VREG with the clock running and stopped at each corner. The running figure is ``vreg_ma`` of the pulse testbench, built now. Not built yet.
+     - pending row ``wellsizer:cell:ldo``

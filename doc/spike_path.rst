@@ -3,7 +3,7 @@ Pulse generator: the spike path
 
 The spike path turns each rising edge of CLK into the tail current that the oscillator core was sized for, a rest current plus I0 / (1 + t/t0) that the falling edge cuts off. A CMOS Schmitt trigger on VREG squares the clock. Its last driver stage runs from a PTAT rail and lifts the base node N of an npn13G2 mirror through a speed-up capacitor, so the node steps up by a fixed number of VT whatever the temperature. The mirror's diode then discharges the node's fixed capacitance, which gives the hyperbolic decay, and the mirror's output is the pair's tail. While CLK is low a transmission gate holds N at the voltage of a replica diode, so every spike starts from the same state. A delta-VBE cell of the cell's own biases everything.
 
-The cell is built and sized at transistor level and signed off on its schematic. Its layout is not drawn yet (``wellsizer:layout:spike_path`` in ``signoff/pending``), and the generator's top cell that joins it to the core comes with the layout.
+The cell is built and sized at transistor level and signed off on its schematic. Its layout is not drawn yet (``wellsizer:layout:spike_path`` in ``signoff/pending``). The generator's top cell joins it to the core on their schematics (``doc/generator.rst``).
 
 Unless the text names another run, the figures below come from the run of ``wellsizer size pulsegen`` that wrote the committed ``pulsegen_spike.sizes`` (commit 38bc423), called the sizing run below. ``make`` gives the same sizes and figures, since every run is fixed. The sign-off figures come from ``signoff run signoff/pulsegen.toml`` on the tree of commit 3c32e68, called the signoff run below.
 
