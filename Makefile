@@ -58,26 +58,23 @@ bench:
 	$(MAKE) views SIZING= SIZES=$(BLOCK) OUT=build/views
 	$(run_benches)
 
+# One testbench at typical in a run folder of its own: FOLDER, then the deck
+# and the models it includes from build/pulsegen
+define run_bench
+rm -rf $(1)
+mkdir -p $(1)
+cp $(addprefix build/pulsegen/,$(2)) $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(1)
+cd $(1) && ngspice -b $(firstword $(2)) > ngspice.log 2>&1
+endef
+
 define run_benches
-rm -rf $(CORE_BENCH)
-mkdir -p $(CORE_BENCH)
-cp build/pulsegen/pulsegen_core_tb_pulse.spice build/pulsegen/pulsegen_core_inductor3.lib $(CORE_BENCH)
-cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(CORE_BENCH)
-cd $(CORE_BENCH) && ngspice -b pulsegen_core_tb_pulse.spice > ngspice.log 2>&1
+$(call run_bench,$(CORE_BENCH),pulsegen_core_tb_pulse.spice pulsegen_core_inductor3.lib)
 @echo "core_pulse at typical, schematic, TAIL from the stand-in spike:"
 @$(WELLSIZER) measure pulse $(CORE_BENCH)
-rm -rf $(SPIKE_BENCH)
-mkdir -p $(SPIKE_BENCH)
-cp build/pulsegen/pulsegen_spike_tb_spike.spice $(SPIKE_BENCH)
-cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SPIKE_BENCH)
-cd $(SPIKE_BENCH) && ngspice -b pulsegen_spike_tb_spike.spice > ngspice.log 2>&1
+$(call run_bench,$(SPIKE_BENCH),pulsegen_spike_tb_spike.spice)
 @echo "spike at typical, schematic, sine clock:"
 @$(WELLSIZER) measure spike $(SPIKE_BENCH)
-rm -rf $(PULSE_BENCH)
-mkdir -p $(PULSE_BENCH)
-cp build/pulsegen/pulsegen_tb_pulse.spice build/pulsegen/pulsegen_core_inductor3.lib $(PULSE_BENCH)
-cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(PULSE_BENCH)
-cd $(PULSE_BENCH) && ngspice -b pulsegen_tb_pulse.spice > ngspice.log 2>&1
+$(call run_bench,$(PULSE_BENCH),pulsegen_tb_pulse.spice pulsegen_core_inductor3.lib)
 @echo "pulse at typical, the generator's top cell on its schematic, sine clock,"
 @echo "BIASP and BIASN from bench sources in place of phase control:"
 @$(WELLSIZER) measure pulse $(PULSE_BENCH)

@@ -393,7 +393,7 @@ After the second core and the spike path landed, a bench that joined the spike p
    * - 22
      - The core's sizing holds the quench authority as a ratio, the faulted FWHM over the nominal one at least 1.3, which the second core meets at 1.59 to 1.63. Yet its extracted faulted FWHM is 0.344 to 0.393 ns, so the specification's fault goes uncaught. For every ideal spike from 12 to 20 mA with t0 from 95 to 150 ps the core's nominal FWHM stayed at 0.19 to 0.26 ns and the faulted one at or below 0.44 ns. The tank's loaded Q of about 1.0 sets the pulse's length, and its other losses cap what the fault can do.
      - a fault of the specification uncaught
-     - The core is to be redesigned so that the quench resistor takes most of the tank's loss: a loaded Q near 2, the other losses at a Q of 5 or more and a quench share of at least 0.6. The faulted FWHM is to be budgeted against the limit, at least 0.55 ns at the corner where it is longest, with the nominal FWHM still at most 0.40 ns. With the load tap stepped up about six times by hand, a 16 mA spike cut at 1 ns gave 0.32 to 0.38 ns nominal and 0.47 to 0.545 ns faulted. Not built yet. On the generator's top cell the fault is now planted too (``quench_generator``) and not caught: the faulted FWHM on the schematic is 0.2954 to 0.4794 ns over the five corners.
+     - The core is to be redesigned so that the quench resistor takes most of the tank's loss: a loaded Q near 2, the other losses at a Q of 5 or more and a quench share of at least 0.6. The faulted FWHM is to be budgeted against the limit, at least 0.55 ns at the corner where it is longest, with the nominal FWHM still at most 0.40 ns. With the load tap's two MIMs changed in the extracted netlist to step the load up about six times, not retuned, a 16 mA spike cut at 1 ns gave 0.32 to 0.38 ns nominal and 0.47 to 0.545 ns faulted. Not built yet. On the generator's top cell the fault is now planted too (``quench_generator``) and not caught: the faulted FWHM on the schematic is 0.2954 to 0.4794 ns over the five corners.
      - the fault run of ``doc/generator.rst``, section "Quench fault"; pending rows ``pulsegen:faults:quench_generator``, ``pulsegen:faults:quench_tripled`` and ``wellsizer:review:pulse_end``
    * - 23
      - The joined generator drew 2.64 mA from VREG at typical, 2.87 mA at slow_hot_low, 2.33 mA at fast_cold_high and 2.02 mA at slow and cold (200 MHz sine). With phase control and the LDO that is about 9.4 mW at 3.3 V and 10.3 mW at 3.6 V, above the power row's 9.8 mW at the hot high-supply crossing. The hyperbola's tail after the pulse carries 40 % of the spike's charge, and the spike path's own circuits take 1.06 mA (0.31 mA with the clock stopped).

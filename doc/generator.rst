@@ -33,7 +33,7 @@ Unless the text names another run, the figures below come from ``signoff run sig
 Schematic
 ---------
 
-``pulsegen_template.sch`` is drawn by hand: the spike path ``XSPIKE`` on the left and the core ``XCORE`` on the right, their symbols side by side, TAIL as one labelled wire from the spike path's output to the core's TAIL, the supplies by label, and the ports at the edges. It holds no size of its own. ``wellsizer views pulsegen`` fills it in as ``pulsegen.sch`` with the symbol ``pulsegen.sym``. The spike path's TAIL is now an output port, so its symbol puts TAIL on the right, facing the core.
+``pulsegen_template.sch`` is a drawn template, written as a file and not generated: the spike path ``XSPIKE`` on the left and the core ``XCORE`` on the right, their symbols side by side, TAIL as one labelled wire from the spike path's output to the core's TAIL, the supplies by label, and the ports at the edges. It holds no size of its own. ``wellsizer views pulsegen`` fills it in as ``pulsegen.sch`` with the symbol ``pulsegen.sym``. The spike path's TAIL is now an output port, so its symbol puts TAIL on the right, facing the core.
 
 ``wellsizer size pulsegen`` sizes the top cell last, after the two cells it joins. Its recipe (``pulsegen.tcl``) sizes nothing: it takes the settings that its testbench needs from the two cells' sizes and writes them to ``pulsegen.sizes``. The settings that both cells hold (the supply, the clock frequency, the spike's reference temperature and the phase offset) must agree, and a disagreement stops the tool.
 
