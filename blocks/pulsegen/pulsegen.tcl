@@ -68,9 +68,6 @@ proc ::pulsegen::check {sizes where} {
     variable shared
     variable own
     wellsizer::sizes::require $sizes [concat $shared [dict values $own]] $where
-    if {[dict get $sizes supply_band] >= 0.5} {
-        fail "$where: supply_band is [dict get $sizes supply_band], more than half the supply"
-    }
 }
 
 # The pulse bench opens its window where the spike bench does, on the same

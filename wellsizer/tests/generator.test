@@ -195,6 +195,50 @@ test generator-1.8 {a netlist without the core is refused} -body {
     joins [write_text [file join $work no_core.spice] $text]
 } -result {{{no .subckt pulsegen_core in no_core.spice}} 0}
 
+# The settings the top cell takes from its two cells
+
+source [file join $root blocks pulsegen pulsegen.tcl]
+
+# The fresh sizes of both cells, with one value of one cell scaled
+proc parts {{cell ""} {key ""} {scale 1.0}} {
+    set parts {}
+    foreach part {pulsegen_core pulsegen_spike} {
+        dict set parts $part [wellsizer::sizes::read [fresh_file $part.sizes]]
+    }
+    if {$cell ne ""} {
+        dict set parts $cell $key [expr {[dict get $parts $cell $key] * $scale}]
+    }
+    return $parts
+}
+
+test generator-3.1 {the settings come from the two cells' fresh sizes} -body {
+    set settings [pulsegen::settings [parts]]
+    list [dict keys $settings] [dict get $settings supply] [dict get $settings load_resistance]
+} -result {{supply clock_frequency spike_reference_temperature phase_offset supply_band load_resistance} 1.5 50}
+
+test generator-3.2 {a supply 2e-9 apart is refused, whichever cell holds it} -body {
+    lmap cell {pulsegen_core pulsegen_spike} {
+        catch {pulsegen::settings [parts $cell supply 1.000000002]} message
+        string match "pulsegen: pulsegen_core was sized with supply * and pulsegen_spike with *" $message
+    }
+} -result {1 1}
+
+test generator-3.3 {a phase offset 0.5e-9 apart is taken, whichever cell holds it} -body {
+    lmap cell {pulsegen_core pulsegen_spike} {
+        format %.6g [dict get [pulsegen::settings [parts $cell phase_offset 1.0000000005]] phase_offset]
+    }
+} -result {0.1 0.1}
+
+test generator-3.4 {without the spike path's sizes the top cell stops} -body {
+    pulsegen::settings [dict remove [parts] pulsegen_spike]
+} -returnCodes error -result {pulsegen: the sizes of pulsegen_spike are needed first, since the top cell joins it}
+
+test generator-3.5 {a cell's sizes without a setting name it} -body {
+    set cells [parts]
+    dict unset cells pulsegen_core load_resistance
+    pulsegen::settings $cells
+} -returnCodes error -result {pulsegen: the sizes of pulsegen_core have no load_resistance}
+
 # The draw from VREG, read twice from one run
 
 # The fresh pulse testbench with the inductor model by its full path and
