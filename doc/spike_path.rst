@@ -92,6 +92,8 @@ The testbench ``pulsegen_spike_tb_spike.sch`` is drawn like the core's pulse tes
 
 The testbench runs at the corners of the limits file and at slow and cold (MOS ss, HBT, resistors and capacitors wcs, -40 C, VIN 2.7 V), which the project adds as a corner of its own in ``signoff/pulsegen.toml``. Every row of the project runs there too. The core's own rows hold at slow and cold on its extracted netlist with the stand-in spike, at 5.57 GHz, 3869 MHz, 0.242 ns and 346.7 mV in the signoff run, and the quench fault there gives 0.393 ns, 1.62 times the nominal FWHM, which the row does not catch either.
 
+Since the generator's top cell was built, fast and hot (MOS ff, HBT, resistors and capacitors bcs, 85 C, VIN 3.6 V, so VREG at 1.545 V) is a corner of ``signoff/pulsegen.toml`` too. There the spike path leaves its window: the signoff run of ``doc/generator.rst`` gives a fitted I0 of 28.55 to 28.89 mA over the four clocks against the window's 24 mA, I0 t0 / VT of 66.47 to 66.51 pF and a rest current of 456.8 to 464.4 uA. The spike path is not sized against this corner yet (design review, finding 25).
+
 Measured figures
 ----------------
 
