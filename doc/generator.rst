@@ -35,7 +35,7 @@ Schematic
 
 ``pulsegen_template.sch`` is a drawn template, written as a file and not generated: the spike path ``XSPIKE`` on the left and the core ``XCORE`` on the right, their symbols side by side, TAIL as one labelled wire from the spike path's output to the core's TAIL, the supplies by label, and the ports at the edges. It holds no size of its own. ``wellsizer views pulsegen`` fills it in as ``pulsegen.sch`` with the symbol ``pulsegen.sym``. The spike path's TAIL is now an output port, so its symbol puts TAIL on the right, facing the core.
 
-``wellsizer size pulsegen`` sizes the top cell last, after the two cells it joins. Its recipe (``pulsegen.tcl``) sizes nothing: it takes the settings that its testbench needs from the two cells' sizes and writes them to ``pulsegen.sizes``. The settings that both cells hold (the supply, the clock frequency, the spike's reference temperature and the phase offset) must agree, and a disagreement stops the tool.
+``wellsizer size pulsegen`` sizes the top cell last, after the two cells it joins. Its recipe (``pulsegen.tcl``) sizes nothing: it takes the settings that its testbench needs from the two cells' sizes and writes them to ``pulsegen.sizes``. The settings that both cells hold (the supply, the clock frequency, the spike's reference temperature and the phase offset) must agree, and a disagreement stops the tool (tests ``generator-3.1`` to ``generator-3.5``).
 
 Test ``generator-1.1`` reads the top cell's netlist that ``make signoff`` writes and checks its joins: every port of each cell reaches a top port or another pin, TAIL joins the spike path's TAIL and the core's TAIL and nothing else, TAIL is the emitter of exactly the pair's two npn13G2 inside the core, and the collector of each of the 32 tail units inside the spike path. Tests ``generator-1.2`` to ``generator-1.8`` break one join each in a copy of that netlist and see it found.
 
@@ -53,7 +53,7 @@ The deck runs 16.05 ns and writes the third period, from 11.05 ns to 16.05 ns, a
 
 The deck takes at most 10 ps steps with ``reltol`` at 1e-4, where the core's testbench takes 1 ps steps, since with the spike path's transistors a run with 1 ps steps took 88 s. Trial runs of the joined cells at typical (not committed) gave, against 1 ps steps, 0.06 % less fc, 0.7 % more FWHM and 0.45 % less vpp at 16 s a run. The draw from VREG agreed within 0.03 %.
 
-``vreg_ma`` is read twice in the tests. ``generator-2.1`` runs the testbench at typical with ngspice's own ``meas tran ... avg i(vsup)`` over the same window added, and the two agree within 0.5 % (2.645 mA, and a current delivered by VREG reads positive). ``generator-2.2`` runs the same deck with the top cell replaced by 1.2 kohm from VREG and a Gaussian 6 GHz tone on OUTP, and reads 1.25 mA within 0.1 % and fc 6 GHz within 0.2 %. A record without the ``ivreg`` column, with a line short of it, or with a value that is not a number is refused with the file and line named (``pulse-6.8`` to ``pulse-6.13``).
+``vreg_ma`` is read twice in the tests. ``generator-2.1`` runs the testbench at typical with ngspice's own ``meas tran ... avg i(vsup)`` over the same window added, and holds the two within 0.5 % of each other, with the current that VREG delivers reading positive (2.645 mA in the signoff run). ``generator-2.2`` runs the same deck with the top cell replaced by 1.2 kohm from VREG and a Gaussian 6 GHz tone on OUTP, and reads 1.25 mA within 0.1 % and fc 6 GHz within 0.2 %. A record without the ``ivreg`` column, with a line short of it, or with a value that is not a number is refused with the file and line named (``pulse-6.8`` to ``pulse-6.13``).
 
 Figures
 -------
