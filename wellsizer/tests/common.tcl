@@ -23,6 +23,15 @@ proc fresh_file {args} {
     return $path
 }
 
+# A netlist that `make signoff` wrote from the fresh sizes into build/pulsegen
+proc fresh_netlist {name} {
+    set path [file join $::root build pulsegen $name]
+    if {![file exists $path]} {
+        error "no $path: the tests read the netlists of `make signoff` (run `make test`)"
+    }
+    return $path
+}
+
 proc read_text {path} {
     set channel [open $path]
     set text [read $channel]

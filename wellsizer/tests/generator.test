@@ -9,15 +9,6 @@ set work [file join $root build tests generator]
 file delete -force $work
 file mkdir $work
 
-# The netlists that `make signoff` wrote from the fresh sizes
-proc fresh_netlist {name} {
-    set path [file join $::root build pulsegen $name]
-    if {![file exists $path]} {
-        error "no $path: the tests read the netlists of `make signoff` (run `make test`)"
-    }
-    return $path
-}
-
 # Each subcircuit of a netlist as {name {ports PORTS elements {{NAME NODE ...} ...}}},
 # continuation lines joined and comments dropped
 proc subcircuits {path} {

@@ -443,13 +443,10 @@ test pulsegen_spike-7.7 {each I0 duty row prints the larger of its two sides' de
 
 # The netlists that `make signoff` wrote from the fresh views
 proc fresh_bench {} {
-    set folder [file join $::root build pulsegen]
     foreach name {pulsegen_spike.spice pulsegen_spike_tb_spike.spice} {
-        if {![file exists [file join $folder $name]]} {
-            error "no [file join $folder $name]: the tests read the netlists of `make signoff` (run `make test`)"
-        }
+        fresh_netlist $name
     }
-    return $folder
+    return [file join $::root build pulsegen]
 }
 
 test pulsegen_spike-4.1 {the charge of a simulated spike agrees with I0 t0 ln(1 + T/t0) from its fit} -body {
