@@ -63,7 +63,7 @@ C {opin.sym} 540 -310 0 0 {name=p7 lab=OUTN}
 C {sg13g2_pr/inductor3.sym} 0 -620 3 1 {name=L1
 model=inductor3
 spiceprefix=X
-w=6e-06
+w=1e-05
 s=2.1e-06
 d=0.00016
 nr_r=2
@@ -72,15 +72,15 @@ m=1
 C {sg13g2_pr/cap_cmim.sym} -200 -470 0 0 {name=C1
 model=cap_cmim
 spiceprefix=X
-w=8.69e-06
-l=8.69e-06
+w=1.004e-05
+l=1.004e-05
 m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 0 -470 2 1 {name=C2
 model=cap_cmim
 spiceprefix=X
-w=8.69e-06
-l=8.69e-06
+w=1.004e-05
+l=1.004e-05
 m=1
 }
 C {sg13g2_pr/rppd.sym} 200 -470 0 0 {name=R1
@@ -89,9 +89,9 @@ spiceprefix=X
 body=VSS
 b=0
 m=1
-value=88.59260734
+value=166.7981412
 w=8e-06
-l=2.46e-06
+l=4.87e-06
 }
 C {sg13g2_pr/cap_cmim.sym} -160 -250 0 0 {name=C3
 model=cap_cmim
@@ -110,15 +110,15 @@ m=1
 C {sg13g2_pr/cap_cmim.sym} -460 -360 0 1 {name=C5
 model=cap_cmim
 spiceprefix=X
-w=2.068e-05
-l=2.068e-05
+w=1.642e-05
+l=1.642e-05
 m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 460 -360 0 0 {name=C6
 model=cap_cmim
 spiceprefix=X
-w=2.068e-05
-l=2.068e-05
+w=1.642e-05
+l=1.642e-05
 m=1
 }
 C {sg13g2_pr/cap_cmim.sym} -460 -260 0 1 {name=C7

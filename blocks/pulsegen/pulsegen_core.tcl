@@ -8,7 +8,7 @@ namespace eval ::pulsegen_core {
         load_resistance tap_ratio tap_shunt_q quench_share quench_width
         pair_current coupling_ratio base_resistance base_width
         supply tune_current clock_frequency spike_peak_current spike_t0 spike_reference_temperature
-        spike_rest_current spike_window phase_offset
+        spike_rest_current spike_cut spike_cut_fall spike_window phase_offset
     }
 
     variable ports {VREG inout VSS inout TAIL inout BIASP in BIASN in OUTP out OUTN out}
@@ -27,7 +27,23 @@ namespace eval ::pulsegen_core {
     variable window_steps {{-1 -1} {-1 1} {1 -1} {1 1}}
     variable vpp_factor 1.2
     variable fwhm_factor 0.8
-    variable authority_least 1.3
+    variable quench_factor 1.1
+    variable quench_window_factor 1.05
+    variable draw_most 1.1e-3
+
+    # Tank: Q without the quench resistor, and the quench resistor's share
+    variable other_q_least 5.0
+    variable share_least 0.6
+    variable rest_share [expr {1.0 / 3.0}]
+
+    # The pulse bench opens its window this long before the rising edge
+    variable bench_lead 100e-12
+
+    # The project's corners beyond the limits file's, as signoff/pulsegen.toml has them
+    variable project_corners {
+        {name slow_cold process ss res wcs cap wcs hbt wcs vdd 2.7 temp -40}
+        {name fast_hot process ff res bcs cap bcs hbt bcs vdd 3.6 temp 85}
+    }
 
     # Drawn MIMs by size key, and rppd by size key with the characterised width it was sized at
     variable mims {tank_cap cross_cap tap_series_cap tap_shunt_cap}
@@ -36,6 +52,22 @@ namespace eval ::pulsegen_core {
 
 proc ::pulsegen_core::fail {message} {
     return -code error -errorcode {WELLSIZER PULSEGEN_CORE} "pulsegen_core: $message"
+}
+
+proc ::pulsegen_core::project_corner {name} {
+    variable project_corners
+    foreach corner $project_corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    fail "no project corner named $name"
+}
+
+# Every corner the core is sized at: the limits file's, then the project's
+proc ::pulsegen_core::corners {limits} {
+    variable project_corners
+    return [concat [dict get $limits corners] $project_corners]
 }
 
 # Every limit the sizing reads, taken before anything is simulated
@@ -56,6 +88,10 @@ proc ::pulsegen_core::bounds {limits} {
 proc ::pulsegen_core::check_design {design path} {
     if {[dict get $design quench_share] >= 1.0 || [dict get $design coupling_ratio] >= 1.0} {
         fail "$path: quench_share and coupling_ratio must be below 1"
+    }
+    set period [expr {1.0 / [dict get $design clock_frequency]}]
+    if {[dict get $design spike_cut] + [dict get $design spike_cut_fall] >= $period / 2.0} {
+        fail "$path: spike_cut and spike_cut_fall must end within half a clock period"
     }
 }
 
@@ -100,7 +136,8 @@ proc ::pulsegen_core::equations {design figures} {
     set sizes {}
     foreach key {inductor_turns inductor_width inductor_space inductor_diameter centre_frequency
             supply load_resistance tune_current clock_frequency spike_peak_current spike_t0
-            spike_reference_temperature spike_rest_current spike_window phase_offset base_resistance} {
+            spike_reference_temperature spike_rest_current spike_cut spike_cut_fall spike_window
+            phase_offset base_resistance} {
         dict set sizes $key [dict get $design $key]
     }
     dict set sizes pair_nx [dict get $figures nx]
@@ -196,7 +233,9 @@ proc ::pulsegen_core::inductor_model {sizes command} {
     return [wellsizer::inductor::subcircuit $model $command $geometry]
 }
 
-# Constant-tail transient of the core: a kick into the load, then the envelope early and late
+# Constant-tail transient of the core: a kick into the load, then the envelope early and late.
+# Some tail currents need more than the default 100 iterations to find the
+# operating point (0.86 mA at slow_hot_low with the load tap at 7).
 proc ::pulsegen_core::tail_deck {netlist model corner supply load current {stop 12e-9}} {
     return [string map [list @corner [wellsizer::spice::corner_lines $corner] @netlist $netlist @model $model \
         @supply $supply @load $load @current $current @stop $stop] {* wellsizer constant-tail transient
@@ -209,6 +248,7 @@ RLP OUTP 0 @load
 RLN OUTN 0 @load
 ITAIL TAIL 0 dc @current
 IKICK 0 OUTP pulse(0 50u 0.2n 20p 20p 100p 1)
+.option itl1=500
 .control
 set num_threads=1
 option interp
@@ -239,12 +279,12 @@ proc ::pulsegen_core::critical {sizes limits netlist model folder} {
     set supply [dict get $sizes supply]
     set load [dict get $sizes load_resistance]
     set brackets {}
-    foreach corner [dict get $limits corners] {
+    foreach corner [corners $limits] {
         dict set brackets [dict get $corner name] [list $search_low $search_high]
     }
     for {set round 1} {$round <= $search_rounds} {incr round} {
         set runs {}
-        foreach corner [dict get $limits corners] {
+        foreach corner [corners $limits] {
             set name [dict get $corner name]
             lassign [dict get $brackets $name] low high
             set step [expr {pow($high / $low, 1.0 / ($search_points + 1))}]
@@ -258,7 +298,7 @@ proc ::pulsegen_core::critical {sizes limits netlist model folder} {
             dict set tried $name $currents
         }
         set outputs [wellsizer::spice::batch $runs]
-        foreach corner [dict get $limits corners] {
+        foreach corner [corners $limits] {
             set name [dict get $corner name]
             lassign [dict get $brackets $name] low high
             set point 0
@@ -281,7 +321,7 @@ proc ::pulsegen_core::critical {sizes limits netlist model folder} {
     # held amplitude at twice the critical current
     set runs {}
     set result {}
-    foreach corner [dict get $limits corners] {
+    foreach corner [corners $limits] {
         set name [dict get $corner name]
         lassign [dict get $brackets $name] low high
         if {$high >= $search_high} {
@@ -308,15 +348,36 @@ proc ::pulsegen_core::critical {sizes limits netlist model folder} {
 # Budgets from the sizes alone: {name figure bound sense unit}; sense min
 # means the figure must reach the bound
 proc ::pulsegen_core::budgets {sizes limits} {
+    variable pi
+    variable other_q_least
+    variable share_least
+    variable rest_share
     set bounds [bounds $limits]
-    set hot [dict get $bounds hot]
+    set names [lmap corner [corners $limits] {dict get $corner name}]
+    set most [lindex $names 0]
+    set least $most
+    foreach name $names {
+        if {[dict get $sizes critical_$name] > [dict get $sizes critical_$most]} {
+            set most $name
+        }
+        if {[dict get $sizes critical_$name] < [dict get $sizes critical_$least]} {
+            set least $name
+        }
+    }
     set list {}
-    lappend list [list "peak spike current against twice the critical current at $hot" \
-        [dict get $sizes spike_peak_current] [expr {2.0 * [dict get $sizes critical_$hot]}] min A]
+    lappend list [list "peak spike current against twice the critical current at $most" \
+        [dict get $sizes spike_peak_current] [expr {2.0 * [dict get $sizes critical_$most]}] min A]
     lappend list [list "peak spike current against Nx times the current of peak fT" \
         [dict get $sizes spike_peak_current] [expr {[dict get $sizes pair_nx] * [dict get $sizes device_ft_current]}] max A]
-    set other [expr {max([dict get $sizes tap_loss], [dict get $sizes inductor_loss], [dict get $sizes base_loss])}]
-    lappend list [list "quench resistor against the next largest tank loss" [dict get $sizes quench_loss] $other min S]
+    lappend list [list "rest current against a third of the critical current at $least" \
+        [dict get $sizes spike_rest_current] [expr {$rest_share * [dict get $sizes critical_$least]}] max A]
+
+    # tank Q without the quench resistor, and the quench resistor's share
+    set other [expr {[dict get $sizes tap_loss] + [dict get $sizes inductor_loss] + [dict get $sizes base_loss]}]
+    set reactance [expr {2.0 * $pi * [dict get $sizes resonance] * [dict get $sizes inductor_inductance]}]
+    lappend list [list "tank Q without the quench resistor" [expr {1.0 / ($reactance * $other)}] $other_q_least min {}]
+    lappend list [list "quench resistor's share of the tank conductance" \
+        [expr {[dict get $sizes quench_loss] / ([dict get $sizes quench_loss] + $other)}] $share_least min {}]
     lappend list [list "tank resonance against the centre_frequency row's min" \
         [dict get $sizes resonance] [dict get $bounds frequency_min] min Hz]
     lappend list [list "tank resonance against the centre_frequency row's max" \
@@ -360,21 +421,24 @@ proc ::pulsegen_core::bench_deck {bench corner i0_scale ctail_scale t0_scale} {
     return $text
 }
 
-# Every pulse run at every corner: t0 swept with the core nominal and with the
-# quench resistor tripled, and the window's corners with the core nominal.
-# Returns one record each: {corner kind i0_scale ctail_scale t0_scale figures}.
-proc ::pulsegen_core::pulse_runs {benches limits window folder} {
+# Every pulse run at every corner: t0 swept and the window's corners, each
+# with the core nominal and with the quench resistor tripled. Returns one
+# record each: {corner kind i0_scale ctail_scale t0_scale figures}, where
+# kind is t0, quench, window or quench_window.
+proc ::pulsegen_core::pulse_runs {benches corners window folder} {
     variable t0_scales
     variable window_steps
     set plan {}
-    foreach corner [dict get $limits corners] {
+    foreach corner $corners {
         foreach scale $t0_scales {
             lappend plan [list $corner t0 1.0 1.0 $scale]
             lappend plan [list $corner quench 1.0 1.0 $scale]
         }
-        foreach step $window_steps {
-            lassign $step i0_step ctail_step
-            lappend plan [list $corner window [expr {1.0 + $i0_step * $window}] [expr {1.0 + $ctail_step * $window}] 1.0]
+        foreach kind {window quench_window} {
+            foreach step $window_steps {
+                lassign $step i0_step ctail_step
+                lappend plan [list $corner $kind [expr {1.0 + $i0_step * $window}] [expr {1.0 + $ctail_step * $window}] 1.0]
+            }
         }
     }
 
@@ -382,39 +446,53 @@ proc ::pulsegen_core::pulse_runs {benches limits window folder} {
     set number 0
     foreach item $plan {
         lassign $item corner kind i0_scale ctail_scale t0_scale
-        set bench [dict get $benches [expr {$kind eq "quench" ? "quench" : "nominal"}]]
+        set bench [dict get $benches [expr {[faulted $kind] ? "quench" : "nominal"}]]
         set run [file join $folder pulse [dict get $corner name] [format %02d-%s [incr number] $kind]]
         lappend runs $run $run [bench_deck $bench $corner $i0_scale $ctail_scale $t0_scale]
     }
 
-    set records {}
+    set folders {}
     foreach item $plan {run output} [wellsizer::spice::batch $runs] {
         lassign $item corner kind i0_scale ctail_scale t0_scale
-        set where [format "the pulse run at %s (%s, I0 x%g, I0 t0/VT x%g, t0 x%g)" [dict get $corner name] \
-            $kind $i0_scale $ctail_scale $t0_scale]
-        wellsizer::spice::values $output {} $where
-        if {[catch {wellsizer::pulse::measure [file join $run pulse.txt]} figures]} {
-            fail "$where: $figures"
-        }
+        wellsizer::spice::values $output {} [where $item]
+        lappend folders $run
+    }
+    if {[catch {wellsizer::pulse::measure_all $folders} measured]} {
+        fail $measured
+    }
+    set records {}
+    foreach item $plan run $folders {
+        lassign $item corner kind i0_scale ctail_scale t0_scale
         lappend records [dict create corner [dict get $corner name] kind $kind i0_scale $i0_scale \
-            ctail_scale $ctail_scale t0_scale $t0_scale figures $figures]
+            ctail_scale $ctail_scale t0_scale $t0_scale figures [dict get $measured $run]]
     }
     return $records
 }
 
+proc ::pulsegen_core::where {item} {
+    lassign $item corner kind i0_scale ctail_scale t0_scale
+    return [format "the pulse run at %s (%s, I0 x%g, I0 t0/VT x%g, t0 x%g)" [dict get $corner name] \
+        $kind $i0_scale $ctail_scale $t0_scale]
+}
+
+proc ::pulsegen_core::faulted {kind} {
+    return [expr {$kind in {quench quench_window}}]
+}
+
 proc ::pulsegen_core::run_name {record} {
-    if {[dict get $record kind] eq "window"} {
+    if {[dict get $record kind] in {window quench_window}} {
         return [format "%s, I0 x%g, I0 t0/VT x%g" [dict get $record corner] \
             [dict get $record i0_scale] [dict get $record ctail_scale]]
     }
     return [format "%s, t0 x%g" [dict get $record corner] [dict get $record t0_scale]]
 }
 
-# The record of a kind whose figure is worst: sense min picks the least
-proc ::pulsegen_core::worst {records kind figure sense} {
+# The record of the given kinds whose figure is worst: sense min picks the
+# least, and the first run keeps a tie
+proc ::pulsegen_core::worst {records kinds figure sense} {
     set found {}
     foreach record $records {
-        if {[dict get $record kind] ne $kind} {
+        if {[dict get $record kind] ni $kinds} {
             continue
         }
         set value [dict get $record figures $figure]
@@ -424,9 +502,28 @@ proc ::pulsegen_core::worst {records kind figure sense} {
         }
     }
     if {$found eq ""} {
-        fail "no $kind pulse run to take $figure from"
+        fail "no [join $kinds { or }] pulse run to take $figure from"
     }
     return $found
+}
+
+proc ::pulsegen_core::at_corner {records corner} {
+    return [lmap record $records {
+        if {[dict get $record corner] ne $corner} {
+            continue
+        }
+        set record
+    }]
+}
+
+proc ::pulsegen_core::corner_names {records} {
+    set names {}
+    foreach record $records {
+        if {[dict get $record corner] ni $names} {
+            lappend names [dict get $record corner]
+        }
+    }
+    return $names
 }
 
 # Quench authority at each corner: the faulted FWHM over the nominal one at
@@ -459,24 +556,68 @@ proc ::pulsegen_core::authority {records} {
     return $result
 }
 
-# The three pulse budgets on the worst runs, as {name figure bound sense unit}
-proc ::pulsegen_core::pulse_budgets {records limits} {
+# The corner where the quench fault shows most: the greatest of each
+# corner's least faulted FWHM over t0, the first corner keeping a tie.
+# Returns that corner's least faulted run.
+proc ::pulsegen_core::longest {records} {
+    set found {}
+    foreach corner [corner_names $records] {
+        set own [at_corner $records $corner]
+        if {"quench" ni [lmap record $own {dict get $record kind}]} {
+            continue
+        }
+        set least [worst $own quench fwhm_ns min]
+        if {$found eq "" || [dict get $least figures fwhm_ns] > [dict get $found figures fwhm_ns]} {
+            set found $least
+        }
+    }
+    if {$found eq ""} {
+        fail "no quench pulse runs"
+    }
+    return $found
+}
+
+# The trailing half-level crossing after the spike's rising edge, in seconds
+proc ::pulsegen_core::pulse_end {record} {
+    variable bench_lead
+    return [expr {[dict get $record figures fwhm_end_ns] * 1e-9 - $bench_lead}]
+}
+
+# The pulse budgets on the worst runs, as {name figure bound sense unit}
+proc ::pulsegen_core::pulse_budgets {records limits cut} {
     variable vpp_factor
     variable fwhm_factor
-    variable authority_least
+    variable quench_factor
+    variable quench_window_factor
+    variable draw_most
     set bounds [bounds $limits]
+    set fwhm_max [expr {[dict get $bounds fwhm_max] * 1e-9}]
     set list {}
+
+    # nominal spike
     set least [worst $records t0 vpp_mv min]
     lappend list [list "least vpp ([run_name $least]) against $vpp_factor times the amplitude row" \
         [expr {[dict get $least figures vpp_mv] * 1e-3}] [expr {$vpp_factor * [dict get $bounds vpp_min] * 1e-3}] min V]
     set widest [worst $records t0 fwhm_ns max]
     lappend list [list "greatest FWHM ([run_name $widest]) against $fwhm_factor times the envelope_fwhm row" \
-        [expr {[dict get $widest figures fwhm_ns] * 1e-9}] [expr {$fwhm_factor * [dict get $bounds fwhm_max] * 1e-9}] max s]
-    dict for {corner found} [authority $records] {
-        lassign $found ratio scale
-        lappend list [list "quench authority at $corner (t0 x$scale), tripled over nominal FWHM" \
-            $ratio $authority_least min {}]
-    }
+        [expr {[dict get $widest figures fwhm_ns] * 1e-9}] [expr {$fwhm_factor * $fwhm_max}] max s]
+    set most [worst $records t0 vreg_ma max]
+    lappend list [list "greatest draw from VREG ([run_name $most])" \
+        [expr {[dict get $most figures vreg_ma] * 1e-3}] $draw_most max A]
+
+    # the quench fault where it shows most, with the nominal spike and at the window's edges
+    set longest [longest $records]
+    set corner [dict get $longest corner]
+    lappend list [list "faulted FWHM at the longest corner ([run_name $longest]) against $quench_factor times the limit" \
+        [expr {[dict get $longest figures fwhm_ns] * 1e-9}] [expr {$quench_factor * $fwhm_max}] min s]
+    set edge [worst [at_corner $records $corner] quench_window fwhm_ns min]
+    lappend list [list "faulted FWHM at a window edge ([run_name $edge]) against $quench_window_factor times the limit" \
+        [expr {[dict get $edge figures fwhm_ns] * 1e-9}] [expr {$quench_window_factor * $fwhm_max}] min s]
+
+    # the cut comes after the faulted pulse's trailing half level
+    set latest [worst $records {quench quench_window} fwhm_end_ns max]
+    lappend list [list "faulted pulse's trailing half level after the edge ([run_name $latest]) against the cut" \
+        [pulse_end $latest] $cut max s]
     return $list
 }
 
@@ -512,39 +653,57 @@ proc ::pulsegen_core::window_misses {records limits} {
 
 proc ::pulsegen_core::pulse_report {records} {
     puts ""
-    puts [format "%-44s %10s %10s %10s %10s" "pulse run" "fc GHz" "bw10 MHz" "FWHM ns" "vpp mV"]
+    puts [format "%-52s %8s %8s %8s %8s %8s %8s" "pulse run" "fc GHz" "bw10 MHz" "FWHM ns" "vpp mV" "end ns" "VREG mA"]
     foreach record $records {
         set figures [dict get $record figures]
-        puts [format "%-44s %10.3f %10.0f %10.3f %10.1f" "[dict get $record kind]: [run_name $record]" \
-            [dict get $figures fc_ghz] [dict get $figures bw10_mhz] [dict get $figures fwhm_ns] [dict get $figures vpp_mv]]
+        puts [format "%-52s %8.3f %8.0f %8.3f %8.1f %8.3f %8.3f" "[dict get $record kind]: [run_name $record]" \
+            [dict get $figures fc_ghz] [dict get $figures bw10_mhz] [dict get $figures fwhm_ns] [dict get $figures vpp_mv] \
+            [expr {[pulse_end $record] * 1e9}] [dict get $figures vreg_ma]]
     }
 }
 
-# Figures kept in the sizes: each corner's worst over t0, its nominal fc and
-# bw10, the faulted FWHM at nominal t0 and the least authority
+# The quench fault at every corner: nominal and faulted FWHM at nominal t0,
+# their least ratio over t0, the least faulted FWHM at the window's edges
+# and the latest faulted trailing half level after the edge
+proc ::pulsegen_core::quench_report {records} {
+    set figures [pulse_figures $records]
+    puts ""
+    puts [format "%-16s %12s %12s %8s %14s %12s %10s" corner "FWHM ns" "faulted ns" "ratio" "edges least ns" \
+        "faulted end" "VREG mA"]
+    foreach corner [corner_names $records] {
+        puts [format "%-16s %12.3f %12.3f %8.2f %14.3f %12.3f %10.3f" $corner \
+            [dict get $figures pulse_nominal_fwhm_ns_$corner] [dict get $figures pulse_quench_fwhm_ns_$corner] \
+            [dict get $figures pulse_authority_$corner] [dict get $figures pulse_quench_window_fwhm_ns_$corner] \
+            [dict get $figures pulse_quench_end_ns_$corner] [dict get $figures pulse_vreg_ma_$corner]]
+    }
+}
+
+# Figures kept in the sizes, for each corner: the worst vpp and FWHM over
+# t0, fc, bw10, the nominal and faulted FWHM at nominal t0, the least
+# authority, the least faulted FWHM at the window's edges, the latest
+# faulted trailing half level after the edge and the greatest draw
 proc ::pulsegen_core::pulse_figures {records} {
     set figures {}
     dict for {corner found} [authority $records] {
-        set own {}
-        foreach record $records {
-            if {[dict get $record corner] eq $corner} {
-                lappend own $record
-            }
-        }
+        set own [at_corner $records $corner]
         dict set figures pulse_vpp_mv_$corner [dict get [worst $own t0 vpp_mv min] figures vpp_mv]
         dict set figures pulse_fwhm_ns_$corner [dict get [worst $own t0 fwhm_ns max] figures fwhm_ns]
         foreach record $own {
-            if {[dict get $record t0_scale] != 1.0} {
+            if {[dict get $record t0_scale] != 1.0 || [dict get $record kind] ni {t0 quench}} {
                 continue
             }
             if {[dict get $record kind] eq "t0"} {
                 dict set figures pulse_fc_ghz_$corner [dict get $record figures fc_ghz]
                 dict set figures pulse_bw10_mhz_$corner [dict get $record figures bw10_mhz]
-            } elseif {[dict get $record kind] eq "quench"} {
+                dict set figures pulse_nominal_fwhm_ns_$corner [dict get $record figures fwhm_ns]
+            } else {
                 dict set figures pulse_quench_fwhm_ns_$corner [dict get $record figures fwhm_ns]
             }
         }
         dict set figures pulse_authority_$corner [lindex $found 0]
+        dict set figures pulse_quench_window_fwhm_ns_$corner [dict get [worst $own quench_window fwhm_ns min] figures fwhm_ns]
+        dict set figures pulse_quench_end_ns_$corner [expr {[pulse_end [worst $own {quench quench_window} fwhm_end_ns max]] * 1e9}]
+        dict set figures pulse_vreg_ma_$corner [dict get [worst $own t0 vreg_ma max] figures vreg_ma]
     }
     return $figures
 }
@@ -553,7 +712,7 @@ proc ::pulsegen_core::report {sizes limits} {
     set engineering wellsizer::budget::engineering
     puts ""
     puts [format "%-16s %12s %18s %18s" corner "critical" "held at load" "held across tank"]
-    foreach corner [dict get $limits corners] {
+    foreach corner [corners $limits] {
         set name [dict get $corner name]
         puts [format "%-16s %12s %18s %18s" $name [$engineering [dict get $sizes critical_$name] A] \
             [$engineering [dict get $sizes held_$name] V] [$engineering [dict get $sizes held_tank_$name] V]]
@@ -588,9 +747,9 @@ proc ::pulsegen_core::size {design limits folder command} {
     set nominal [file join $folder nominal]
     set netlist [file normalize [wellsizer::xschem::netlist [file join $nominal pulsegen_core.sch] $nominal]]
     set model [file normalize [file join $nominal pulsegen_core_inductor3.lib]]
-    puts "pulsegen_core: searching the critical current at [llength [dict get $limits corners]] corners"
+    puts "pulsegen_core: searching the critical current at [llength [corners $limits]] corners"
     set critical [critical $sizes $limits $netlist $model $folder]
-    foreach corner [dict get $limits corners] {
+    foreach corner [corners $limits] {
         set name [dict get $corner name]
         foreach key {critical critical_low critical_high held held_tank} {
             dict set sizes ${key}_$name [dict get $critical $name $key]
@@ -599,11 +758,12 @@ proc ::pulsegen_core::size {design limits folder command} {
     wellsizer::budget::check [budgets $sizes $limits]
     report $sizes $limits
 
-    puts "pulsegen_core: running the pulse bench at [llength [dict get $limits corners]] corners"
-    set records [pulse_runs $benches $limits [dict get $design spike_window] $folder]
+    puts "pulsegen_core: running the pulse bench at [llength [corners $limits]] corners"
+    set records [pulse_runs $benches [corners $limits] [dict get $design spike_window] $folder]
     pulse_report $records
+    quench_report $records
     puts ""
-    wellsizer::budget::check [pulse_budgets $records $limits]
+    wellsizer::budget::check [pulse_budgets $records $limits [dict get $design spike_cut]]
     set misses [window_misses $records $limits]
     if {[llength $misses]} {
         fail "the pulse rows miss in the spike path's window, nothing written: [join $misses {; }]"
@@ -623,7 +783,7 @@ proc ::pulsegen_core::view_keys {} {
         quench_w quench_l quench_ohms device_quench_short device_quench_long
         base_res_w base_res_l base_res_ohms device_base_short device_base_long
         supply load_resistance clock_frequency phase_offset
-        spike_peak_current spike_t0 spike_reference_temperature spike_rest_current}
+        spike_peak_current spike_t0 spike_reference_temperature spike_rest_current spike_cut spike_cut_fall}
     foreach mim $mims {
         lappend keys ${mim}_w ${mim}_l ${mim}_farads
     }
@@ -694,10 +854,10 @@ proc ::pulsegen_core::check {sizes where} {
 # The pulse bench writes out the third clock period, opened 100 ps before
 # its rising edge so that the measurement sees the pulse start from rest
 proc ::pulsegen_core::bench_window {sizes} {
+    variable bench_lead
     set period [expr {1.0 / [dict get $sizes clock_frequency]}]
-    set lead 100e-12
-    return [dict create bench_period $period bench_start [expr {2.0 * $period - $lead}] \
-        bench_stop [expr {3.0 * $period - $lead}]]
+    return [dict create bench_period $period bench_start [expr {2.0 * $period - $bench_lead}] \
+        bench_stop [expr {3.0 * $period - $bench_lead}]]
 }
 
 # The core's views as {file text}, after every size has been checked

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {Pulse testbench of the oscillator core. BTAIL is an ideal stand-in for the spike path, which is not
-built yet: a rest current plus I0 / (1 + t / t0) from each rising edge of the clock, cut at the falling
-edge, with t0 following absolute temperature so that I0 t0 / VT holds. BIASP and BIASN sit half the
+T {Pulse testbench of the oscillator core. BTAIL is an ideal stand-in for the spike path: a rest current
+plus I0 / (1 + t / t0) from each rising edge of the clock, cut at a fixed delay after that edge with a
+linear fall, and with t0 following absolute temperature so that I0 t0 / VT holds. BIASP and BIASN sit half the
 phase offset above and below VREG, and the offset follows absolute temperature too. The third pulse is
 written to pulse.txt at 1 ps, with the current drawn from VREG, for `wellsizer measure pulse`.} -880 -620 0 0 0.3 0.3 {}
 N -100 10 -880 10 {lab=VREG}
@@ -62,12 +62,13 @@ C {devices/code_shown.sym} -80 -500 0 0 {name=NGSPICE only_toplevel=true
 value="
 .param vreg=@\{supply\} offset=@\{phase_offset\} tref=@\{spike_reference_temperature\}
 .param i0=@\{spike_peak_current\} t0=@\{spike_t0\} rest=@\{spike_rest_current\}
-.param period=@\{bench_period\} duty=0.5
+.param period=@\{bench_period\} cut=@\{spike_cut\} fall=@\{spike_cut_fall\}
 .param i0_scale=1 ctail_scale=1 t0_scale=1
 .func ptat(celsius) \{(celsius + 273.15) / (tref + 273.15)\}
 .func phase(t) \{t - period * floor(t / period)\}
 .func tau(celsius) \{t0 * t0_scale * ctail_scale / i0_scale * ptat(celsius)\}
-.func spike(t, celsius) \{rest + (phase(t) < duty * period ? i0 * i0_scale / (1 + phase(t) / tau(celsius)) : 0)\}
+.func spike(t, celsius) \{rest + (phase(t) < cut ? i0 * i0_scale / (1 + phase(t) / tau(celsius))
++ : phase(t) < cut + fall ? i0 * i0_scale / (1 + cut / tau(celsius)) * (1 - (phase(t) - cut) / fall) : 0)\}
 .control
 set num_threads=1
 set wr_vecnames

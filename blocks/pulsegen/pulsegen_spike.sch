@@ -520,7 +520,7 @@ body=VSS
 b=0
 m=1
 w=1e-06
-l=0.0002276
+l=0.00022683
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 -700 0 0 {name=M7
 model=sg13_lv_pmos
@@ -687,9 +687,9 @@ m=2347
 C {sg13g2_pr/sg13_lv_pmos.sym} 2980 -700 0 0 {name=M10
 model=sg13_lv_pmos
 spiceprefix=X
-w=4.8e-05
+w=3.2e-05
 l=4e-06
-ng=3
+ng=2
 m=1
 }
 C {sg13g2_pr/npn13G2.sym} 2980 -560 0 0 {name=QR[3:0]
@@ -748,56 +748,56 @@ m=1
 C {sg13g2_pr/sg13_lv_pmos.sym} 3720 -580 0 0 {name=M33
 model=sg13_lv_pmos
 spiceprefix=X
-w=4.444e-05
+w=1.25e-05
 l=1.3e-07
-ng=9
+ng=3
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3720 -420 0 0 {name=M34
 model=sg13_lv_nmos
 spiceprefix=X
-w=2.222e-05
+w=6.25e-06
 l=1.3e-07
-ng=5
+ng=2
 m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 3880 -580 0 0 {name=M35
 model=sg13_lv_pmos
 spiceprefix=X
-w=0.00013333
+w=5e-05
 l=1.3e-07
-ng=27
+ng=10
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 3880 -420 0 0 {name=M36
 model=sg13_lv_nmos
 spiceprefix=X
-w=6.667e-05
+w=2.5e-05
 l=1.3e-07
-ng=14
+ng=5
 m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 4040 -580 0 0 {name=M37
 model=sg13_lv_pmos
 spiceprefix=X
-w=0.0004
+w=0.0002
 l=1.3e-07
-ng=80
+ng=40
 m=1
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 4040 -420 0 0 {name=M38
 model=sg13_lv_nmos
 spiceprefix=X
-w=0.0001
+w=5e-05
 l=1.3e-07
-ng=20
+ng=10
 m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 4220 -440 2 0 {name=C1
 model=cap_cmim
 spiceprefix=X
-w=2.573e-05
-l=2.573e-05
+w=2.166e-05
+l=2.166e-05
 m=1
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 4420 -440 2 1 {name=M40
@@ -819,16 +819,16 @@ m=1
 C {sg13g2_pr/sg13_lv_pmos.sym} 4940 -700 0 0 {name=M9
 model=sg13_lv_pmos
 spiceprefix=X
-w=4.8e-05
+w=3.2e-05
 l=4e-06
-ng=3
+ng=2
 m=1
 }
 C {sg13g2_pr/cap_cmim.sym} 5060 -300 0 0 {name=C2
 model=cap_cmim
 spiceprefix=X
-w=6.577e-05
-l=6.577e-05
+w=5.644e-05
+l=5.644e-05
 m=1
 }
 C {sg13g2_pr/npn13G2.sym} 5280 -300 0 1 {name=QD[3:0]

@@ -14,7 +14,6 @@ namespace eval ::pulsegen_spike {
     # Slow MOS, HBT and passives at wcs, cold and the low input supply: where
     # the driver on the rail has the least gate drive. signoff/pulsegen.toml
     # adds the same corner.
-    variable slow_cold {name slow_cold process ss res wcs cap wcs hbt wcs vdd 2.7 temp -40}
 
     # Bench clocks: 0 is the sine, the others the square clock's duty
     variable duties {0 0.4 0.5 0.6}
@@ -72,8 +71,7 @@ proc ::pulsegen_spike::thermal {celsius} {
 
 # The corners the budgets hold at, and the project's slow and cold one
 proc ::pulsegen_spike::corners {limits} {
-    variable slow_cold
-    return [concat [dict get $limits corners] [list $slow_cold]]
+    return [concat [dict get $limits corners] [list [pulsegen_core::project_corner slow_cold]]]
 }
 
 proc ::pulsegen_spike::fingers {width finger} {
@@ -382,7 +380,6 @@ proc ::pulsegen_spike::run_name {record} {
 # Driver PMOS width at slow and cold: the smallest of the steps that a
 # doubling no longer raises I0 by driver_gain
 proc ::pulsegen_spike::size_driver {sizes command folder} {
-    variable slow_cold
     variable driver_steps
     variable driver_gain
     set base [dict get $sizes driver_width]
@@ -393,7 +390,7 @@ proc ::pulsegen_spike::size_driver {sizes command folder} {
         set bench [stage $trial $command [file join $folder driver [incr number]]]
         lappend plan $step $bench
     }
-    set runs [spike_runs [lmap {step bench} $plan {list $bench $slow_cold 0 ""}] [file join $folder driver runs]]
+    set runs [spike_runs [lmap {step bench} $plan {list $bench [pulsegen_core::project_corner slow_cold] 0 ""}] [file join $folder driver runs]]
     set results {}
     puts [format "%-28s %10s %10s" "driver PMOS at slow_cold" "I0 mA" "t0 ps"]
     foreach {step bench} $plan record $runs {

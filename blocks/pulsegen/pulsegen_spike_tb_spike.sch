@@ -52,7 +52,7 @@ value="
 .param squared=\{duty > 0 ? 1 : 0\}
 .param vreg=\{vdd < 3.0 ? 1.455 : (vdd > 3.45 ? 1.545 : 1.5)\}
 .param period=5e-09 edge=5e-11 tref=27
-.param drop=1.0363716 drop_slope=0.0001902824
+.param drop=0.9873726 drop_slope=0.0003588808
 .func phase(t) \{t - period * floor(t / period)\}
 .func ramp(x) \{min(1, max(0, x))\}
 .func rising(t) \{phase(t - period / 4 + edge / 2)\}

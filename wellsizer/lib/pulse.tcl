@@ -7,6 +7,7 @@ package provide wellsizer::pulse 0.1
 namespace eval ::wellsizer::pulse {
     variable least_points 16384
     variable quiet 0.1
+    variable library [file dirname [file normalize [info script]]]
 }
 
 proc ::wellsizer::pulse::fail {message} {
@@ -133,8 +134,9 @@ proc ::wellsizer::pulse::envelope {values} {
     return $envelope
 }
 
-# Width of an envelope at a fraction of its maximum, in seconds
-proc ::wellsizer::pulse::width {envelope step fraction} {
+# Crossings of an envelope at a fraction of its maximum, in seconds from the
+# window's first sample: {lower SECONDS upper SECONDS}
+proc ::wellsizer::pulse::crossings {envelope step fraction} {
     set run [run $envelope $fraction]
     foreach edge {lower upper} end {start end} {
         if {[dict get $run $edge] eq ""} {
@@ -142,7 +144,7 @@ proc ::wellsizer::pulse::width {envelope step fraction} {
                 at the $end of the window, so the pulse is not inside the window"
         }
     }
-    return [expr {([dict get $run upper] - [dict get $run lower]) * $step}]
+    return [dict create lower [expr {[dict get $run lower] * $step}] upper [expr {[dict get $run upper] * $step}]]
 }
 
 # The transforms pad the window with zeros, so the output must be at rest
@@ -183,9 +185,10 @@ proc ::wellsizer::pulse::swing {values} {
     return [expr {$high - $low}]
 }
 
-# The four figures of a waveform from wellsizer::waveform::read. The band
-# is the FCC one, the -10 dB run of the energy spectrum around its peak, and
-# the centre frequency is its midpoint.
+# The figures of a waveform from wellsizer::waveform::read. The band is the
+# FCC one, the -10 dB run of the energy spectrum around its peak, and the
+# centre frequency is its midpoint. fwhm_end_ns is the envelope's trailing
+# half-level crossing, counted from the window's first sample.
 proc ::wellsizer::pulse::figures {waveform} {
     set values [dict get $waveform values]
     set step [dict get $waveform step]
@@ -197,15 +200,16 @@ proc ::wellsizer::pulse::figures {waveform} {
 
     # guards of half a carrier period at the start and two at the end
     set envelope [envelope $values]
-    set fwhm [width $envelope $step 0.5]
+    set half [crossings $envelope $step 0.5]
     set period [expr {1.0 / ($centre * $step)}]
     inside $values $envelope [expr {int(ceil(0.5 * $period))}] [expr {int(ceil(2.0 * $period))}] 0.5
 
     return [dict create \
         fc_ghz [expr {$centre / 1e9}] \
         bw10_mhz [expr {($high - $low) / 1e6}] \
-        fwhm_ns [expr {$fwhm / 1e-9}] \
-        vpp_mv [expr {$swing / 1e-3}]]
+        fwhm_ns [expr {([dict get $half upper] - [dict get $half lower]) / 1e-9}] \
+        vpp_mv [expr {$swing / 1e-3}] \
+        fwhm_end_ns [expr {[dict get $half upper] / 1e-9}]]
 }
 
 # Mean of a current sampled on a uniform step over the whole window, by the
@@ -240,6 +244,37 @@ proc ::wellsizer::pulse::measure {path} {
     } trap {WELLSIZER PULSE} {message} {
         return -code error -errorcode {WELLSIZER PULSE} [regsub {^pulse: } $message "pulse: $path: "]
     }
+}
+
+# The figures of the pulse.txt in each folder, each read by a tclsh of its
+# own so that the transforms run side by side: {folder figures ...}
+proc ::wellsizer::pulse::measure_all {folders} {
+    variable library
+    set runs {}
+    foreach folder $folders {
+        set script [string map [list @library [list $library] @path [list [file join $folder pulse.txt]]] {
+            foreach name {design waveform pulse} {
+                source [file join @library $name.tcl]
+            }
+            if {[catch {wellsizer::pulse::measure @path} result]} {
+                puts "refused $result"
+                exit 1
+            }
+            puts "figures $result"
+        }]
+        lappend runs $folder $folder [list [info nameofexecutable] << $script]
+    }
+    set measured {}
+    foreach {folder output} [wellsizer::spice::commands $runs] {
+        if {[regexp -line {^refused (.*)$} $output -> message]} {
+            return -code error -errorcode {WELLSIZER PULSE} $message
+        }
+        if {![regexp -line {^figures (.*)$} $output -> figures] || [catch {dict size $figures}]} {
+            fail "[file join $folder pulse.txt]: the measurement gave no figures: [string trim $output]"
+        }
+        dict set measured $folder $figures
+    }
+    return $measured
 }
 
 # About four significant figures as a plain decimal, never with an exponent

@@ -64,10 +64,15 @@ proc ::wellsizer::spice::start {folder text} {
     set out [open $deck w]
     puts $out $text
     close $out
+    return [launch $folder [list env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp]]
+}
+
+# Start a command in a folder, its output and errors on one channel
+proc ::wellsizer::spice::launch {folder command} {
     set here [pwd]
     cd $folder
     try {
-        set channel [open [list |env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp 2>@1] r]
+        set channel [open |[concat $command {2>@1}] r]
     } finally {
         cd $here
     }
@@ -77,6 +82,16 @@ proc ::wellsizer::spice::start {folder text} {
 
 # Run decks, a few at a time: {name folder text ...} -> {name output ...}
 proc ::wellsizer::spice::batch {runs} {
+    return [pool $runs ::wellsizer::spice::start]
+}
+
+# Run commands in their folders, a few at a time, as batch runs decks:
+# {name folder command ...} -> {name output ...}
+proc ::wellsizer::spice::commands {runs} {
+    return [pool $runs ::wellsizer::spice::launch]
+}
+
+proc ::wellsizer::spice::pool {runs starter} {
     variable jobs
     variable pending
     variable output
@@ -90,7 +105,7 @@ proc ::wellsizer::spice::batch {runs} {
         while {[llength $queue] && $running < $jobs} {
             set queue [lassign $queue name folder text]
             lappend names $name
-            set channel [start $folder $text]
+            set channel [{*}$starter $folder $text]
             set pending($channel) $name
             set output($name) ""
             incr running

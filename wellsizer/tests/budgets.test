@@ -18,31 +18,69 @@ proc figures {sizes} {
 
 # Core budgets
 
-# Hand figures from budgets.sizes: 2 x 4 mA at the hot corner, 8 x 3 mA,
-# the tap's 3 mS as the largest other loss, 5 and 7 GHz from the
-# centre_frequency row, ln 50 x 1 kohm x (200 fF + 50 fF) = 0.978 ns
-# against half of 5 ns
+# The budget of a name, as {figure bound sense margin>=0}
+proc budget {sizes pattern} {
+    foreach budget [pulsegen_core::budgets $sizes $::limits] {
+        lassign $budget name figure bound sense
+        if {[string match $pattern $name]} {
+            return [list [format %.6g $figure] [format %.6g $bound] $sense \
+                [expr {[wellsizer::budget::margin $figure $bound $sense] >= 0}]]
+        }
+    }
+    error "no budget matching $pattern"
+}
+
+# Hand figures from budgets.sizes: 2 x 4 mA at slow_hot_low, 8 x 3 mA, 0.4 mA
+# against a third of 1.5 mA at slow_cold, Q 1 / (2 pi 6 GHz 1.5 nH 2.5 mS)
+# = 7.074, share 5 / 7.5 mS, 5 and 7 GHz from the centre_frequency row,
+# ln 50 x 1 kohm x (200 fF + 50 fF) = 0.978 ns against half of 5 ns
 test budgets-1.1 {each budget's figure, bound and sense against a hand calculation} -body {
     figures $fixed
-} -result [list {0.02 0.008 min} {0.02 0.024 max} {0.005 0.003 min} {6e+09 5e+09 min} {6e+09 7e+09 max} \
-    [list [format %.6g [expr {log(50.0) * 1000 * 250e-15}]] 2.5e-09 max]]
+} -result [list {0.02 0.008 min} {0.02 0.024 max} {0.0004 0.0005 max} {7.07355 5 min} {0.666667 0.6 min} \
+    {6e+09 5e+09 min} {6e+09 7e+09 max} [list [format %.6g [expr {log(50.0) * 1000 * 250e-15}]] 2.5e-09 max]]
 
 test budgets-1.2 {the settling figure is 0.978 ns, not a femtosecond} -body {
-    set figure [lindex [pulsegen_core::budgets $fixed $limits] 5 1]
+    set figure [lindex [pulsegen_core::budgets $fixed $limits] 7 1]
     expr {abs($figure - 0.978e-9) < 0.001e-9}
 } -result 1
 
-test budgets-1.3 {the loss budget takes the largest other loss when it comes last} -body {
-    lindex [figures [dict merge $fixed {tap_loss 0.001 inductor_loss 0.002 base_loss 0.003}]] 2
-} -result {0.005 0.003 min}
+# The quench resistor's share of 2.5 mS of other losses: 0.599 and 0.601
+foreach {number share passes} {1.3 0.599 0 1.4 0.601 1} {
+    test budgets-$number "a quench share of $share" -body {
+        set quench [expr {$share * 0.0025 / (1.0 - $share)}]
+        lindex [budget [dict merge $fixed [list quench_loss $quench]] "quench resistor's share*"] 3
+    } -result $passes
+}
 
-test budgets-1.4 {the loss budget takes the largest other loss when it comes in the middle} -body {
-    lindex [figures [dict merge $fixed {tap_loss 0.001 inductor_loss 0.004 base_loss 0.002}]] 2
-} -result {0.005 0.004 min}
+test budgets-1.5 {the peak budget reads the greatest critical current, first or last} -body {
+    list [budget [dict merge $fixed {critical_typical 0.009}] "peak spike current against twice*"] \
+        [budget [dict merge $fixed {critical_fast_hot 0.009}] "peak spike current against twice*"]
+} -result {{0.02 0.018 min 1} {0.02 0.018 min 1}}
 
-test budgets-1.5 {the peak budget reads the hot corner, not the first or the coldest} -body {
-    lindex [figures [dict merge $fixed {critical_typical 0.009 critical_fast_cold_high 0.008}]] 0
-} -result {0.02 0.008 min}
+test budgets-1.7 {the peak budget names the corner it read} -body {
+    lindex [lsearch -inline -index 0 -glob [pulsegen_core::budgets [dict merge $fixed {critical_fast_hot 0.009}] $limits] \
+        "peak spike current against twice*"] 0
+} -result {peak spike current against twice the critical current at fast_hot}
+
+test budgets-1.8 {the rest current against a third of the least critical current, first or last} -body {
+    list [budget [dict merge $fixed {critical_typical 0.0011}] "rest current*"] \
+        [budget [dict merge $fixed {critical_fast_hot 0.0011}] "rest current*"]
+} -result {{0.0004 0.000366667 max 0} {0.0004 0.000366667 max 0}}
+
+test budgets-1.9 {a rest current just under and just over a third of 1.5 mA} -body {
+    list [lindex [budget [dict merge $fixed {spike_rest_current 0.000499}] "rest current*"] 3] \
+        [lindex [budget [dict merge $fixed {spike_rest_current 0.000501}] "rest current*"] 3]
+} -result {1 0}
+
+# Q without the quench resistor at 4.99 and 5.01: the inductor's loss takes
+# up what 1 / (2 pi 6 GHz 1.5 nH Q) leaves after the tap's and the base's
+foreach {number q passes} {1.10 4.99 0 1.11 5.01 1} {
+    test budgets-$number "a tank Q of $q without the quench resistor" -body {
+        set other [expr {1.0 / (2.0 * acos(-1) * 6e9 * 1.5e-9 * $q)}]
+        set sizes [dict merge $fixed [list inductor_loss [expr {$other - 0.0015}]]]
+        list [lindex [budget $sizes "tank Q*"] 0] [lindex [budget $sizes "tank Q*"] 3]
+    } -result [list $q $passes]
+}
 
 test budgets-1.6 {a missing limits row stops the budgets} -body {
     set renamed [variant $limits_file [file join $root build tests budgets.toml] {^name = "centre_frequency"$} {name = "frequency"}]

@@ -130,7 +130,7 @@ test layout-2.6 {sizes just past the kit's other limits are each refused} -body 
 } -result {1 0 1 1 1 1 1 1}
 
 test layout-2.7 {an inductor diameter just under the kit's least for 6 um, 2.1 um and two turns is refused} -body {
-    draw [sizes_variant diameter_under inductor_diameter 5.881e-05]
+    draw [sizes_variant diameter_under inductor_width 6e-06 inductor_diameter 5.881e-05]
 } -match glob -result {1 0 *inductor_diameter 5.881e-05 is below the 58.82 um that the kit's inductor3 draws at least*}
 
 # Half a 0.01 um step over the committed diameter stays on the kit's 0.005 um grid.
@@ -140,7 +140,7 @@ test layout-2.8 {an inductor diameter off the inductor's 0.01 um grid is refused
 } -match glob -result [list 1 0 "*inductor_diameter [format %g [expr {[committed inductor_diameter] + 5e-9}]] is off the 0.01 um grid*"]
 
 test layout-2.9 {an inductor at the kit's least diameter is drawn} -body {
-    lrange [draw [sizes_variant diameter_least inductor_diameter 5.882e-05]] 0 1
+    lrange [draw [sizes_variant diameter_least inductor_width 6e-06 inductor_diameter 5.882e-05]] 0 1
 } -result {0 1}
 
 # TopMetal1 around the CP and CN trunks

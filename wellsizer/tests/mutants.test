@@ -34,8 +34,8 @@ test mutants-1.1 {settling divided by the base resistance is caught} -body {
     mutant settle_divided
 } -match glob -result {1 1 {* passed, [1-9]* failed*}}
 
-test mutants-1.2 {the least instead of the largest other tank loss is caught} -body {
-    mutant loss_least
+test mutants-1.2 {the quench share taken against the largest other tank loss instead of their sum is caught} -body {
+    mutant share_largest
 } -match glob -result {1 1 {* passed, [1-9]* failed*}}
 
 test mutants-1.3 {the fT sweep read one point off is caught} -body {
@@ -72,8 +72,12 @@ test mutants-1.9 {a duty row labelled 80 % for the 40 % run is caught} -body {
     mutant duty_label_doubled {-file pulsegen_spike.test -match {pulsegen_spike-7.5 pulsegen_spike-7.6}}
 } -match glob -result {1 1 {* passed, [1-9]* failed*}}
 
+test mutants-1.10 {the faulted trailing half level taken from the window's start instead of the edge is caught} -body {
+    mutant cut_from_window {-file pulse_budgets.test}
+} -match glob -result {1 1 {* passed, [1-9]* failed*}}
+
 test mutants-2.1 {every patch in tests/mutants has a test here} -body {
     lsort [lmap path [glob -directory [file join $root tests mutants] *.patch] {file rootname [file tail $path]}]
-} -result {corners_swapped duty_label_doubled figures_sixty_duty ft_one_off headroom_kelvin_sign loss_least samples_full_duty settle_divided}
+} -result {corners_swapped cut_from_window duty_label_doubled figures_sixty_duty ft_one_off headroom_kelvin_sign samples_full_duty settle_divided share_largest}
 
 cleanupTests

@@ -197,18 +197,25 @@ test pulse-1.1 {the command prints the five figures in order and nothing else} -
     lassign [measure pulse $gaussian] status out errors
     set ::measured [figures $out]
     list $status [dict keys $::measured] $errors
-} -result {0 {fc_ghz bw10_mhz fwhm_ns vpp_mv vreg_ma} {}}
+} -result {0 {fc_ghz bw10_mhz fwhm_ns vpp_mv fwhm_end_ns vreg_ma} {}}
 
 test pulse-1.2 {figures are plain decimals with four significant digits} -body {
     lmap value [dict values $measured] {
         expr {[regexp {^[0-9]+(\.[0-9]+)?$} $value]
             && [string length [string trimleft [string map {. {}} $value] 0]] == 4}
     }
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test pulse-1.10 {a steady 1 mA delivered by VREG reads as vreg_ma 1} -body {
     dict get $measured vreg_ma
 } -result 1.000
+
+# The window opens at 10 ns and the crest is at 12.5 ns, so the trailing
+# half level falls 2.5 ns + sigma sqrt(2 ln 2) = 2.647 ns into the window
+test pulse-1.11 {the trailing half-level crossing within 1 ps of the closed form, counted from the window's start} -body {
+    set closed [expr {2.5e-9 + $sigma * sqrt(2.0 * log(2.0))}]
+    expr {abs([dict get $measured fwhm_end_ns] * 1e-9 - $closed) < 1e-12}
+} -result 1
 
 test pulse-1.3 {centre frequency within 2 % of the carrier} -body {
     expr {[ratio [expr {[dict get $measured fc_ghz] * 1e9}] 6e9] < 0.02}
@@ -310,7 +317,8 @@ proc two_humps {name larger_first dip} {
     set folder [bench $name [tones 4e-9 [list 1.0 $main $::hump_sigma 6e9 $first] [list $ratio $side $::hump_sigma 6e9 $first]]]
     set waveform [wellsizer::waveform::read [file join $folder pulse.txt]]
     set step [dict get $waveform step]
-    set measured [wellsizer::pulse::width [wellsizer::pulse::envelope [dict get $waveform values]] $step 0.5]
+    set half [wellsizer::pulse::crossings [wellsizer::pulse::envelope [dict get $waveform values]] $step 0.5]
+    set measured [expr {[dict get $half upper] - [dict get $half lower]}]
     lassign [crossings [list humps $::hump_sigma $main $side $ratio] $main $side 0.5e-9 0.5 $joined] low high
     list [expr {$ratio > 0.5}] [expr {$measured > 0.5e-9}] [expr {[ratio $measured [expr {$high - $low}]] < 0.001}]
 }
@@ -584,5 +592,26 @@ test pulse-7.12 {a folder missing from the command line is a usage error} -body 
     lassign [measure pulse] status out errors
     list $status $out [string match "usage: *wellsizer measure BENCH DIR*" $errors]
 } -result {2 {} 1}
+
+# Measurement side by side, each file in a tclsh of its own
+
+test pulse-8.1 {figures measured side by side equal those measured here, to the last digit} -body {
+    set wide [bench wide_again [tones 5e-9 [list 0.2 12.5e-9 [expr {2.0 * $sigma}] 6e9]]]
+    set measured [wellsizer::pulse::measure_all [list $gaussian $wide]]
+    list [dict keys $measured] \
+        [expr {[dict get $measured $gaussian] eq [wellsizer::pulse::measure [file join $gaussian pulse.txt]]}] \
+        [expr {[dict get $measured $wide] eq [wellsizer::pulse::measure [file join $wide pulse.txt]]}]
+} -result [list [list $gaussian [file join $work wide_again]] 1 1]
+
+test pulse-8.2 {a refused file among good ones stops the measurement with its reason and name} -body {
+    set cut [bench cut_again [tones 4e-9 {0.2 10.05e-9 0.125e-9 6e9}]]
+    wellsizer::pulse::measure_all [list $gaussian $cut]
+} -returnCodes error -match glob -result "pulse: [file join $work cut_again pulse.txt]: *not inside the window*"
+
+test pulse-8.3 {a missing file stops the measurement with its name} -body {
+    set empty [file join $work no_pulse]
+    file mkdir $empty
+    wellsizer::pulse::measure_all [list $empty $gaussian]
+} -returnCodes error -match glob -result "*[file join $work no_pulse pulse.txt]*"
 
 cleanupTests

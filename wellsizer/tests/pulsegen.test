@@ -11,7 +11,7 @@ file mkdir $work
 set limits [wellsizer::limits::read $limits_file]
 
 proc corner_names {} {
-    lmap corner [dict get $::limits corners] {dict get $corner name}
+    lmap corner [pulsegen_core::corners $::limits] {dict get $corner name}
 }
 
 # The fresh sizing
@@ -157,7 +157,7 @@ test pulsegen-2.4 {held amplitude at the load against the tank's through the tap
         lappend errors [expr {[ratio $simulated $divider] < 0.10}]
     }
     set errors
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
 test pulsegen-2.5 {base network settling against a transient of the core with BIASP stepped} -body {
     set sizes [fresh]
@@ -202,7 +202,7 @@ print early late
 proc envelopes {} {
     set sizes [fresh]
     set runs {}
-    foreach corner [dict get $::limits corners] {
+    foreach corner [pulsegen_core::corners $::limits] {
         set name [dict get $corner name]
         foreach {side factor} {above 1.05 below 0.95} {
             lappend runs $name/$side [file join $::work envelope $name $side] \
@@ -223,16 +223,16 @@ test pulsegen-3.1 {five percent above the critical current the oscillation grows
         set values [dict get $::envelopes $name above]
         expr {[dict get $values late] > 2.0 * [dict get $values early]}
     }
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
 test pulsegen-3.2 {five percent below the critical current the oscillation dies out, at every corner} -body {
     lmap name [corner_names] {
         set values [dict get $::envelopes $name below]
         expr {[dict get $values late] < 0.5 * [dict get $values early]}
     }
-} -result {1 1 1}
+} -result {1 1 1 1 1}
 
-# Peak spike current against twice the hot corner's critical current, through the whole command
+# Peak spike current against twice the greatest critical current, through the whole command
 
 proc size_with_peak {name peak} {
     set design [variant $::design_file [file join $::work $name.tcl] {^set spike_peak_current .*$} "set spike_peak_current $peak"]
@@ -241,35 +241,39 @@ proc size_with_peak {name peak} {
     return [list $status [file exists [file join $out pulsegen_core.sizes]] $output]
 }
 
-test pulsegen-4.1 {a peak just below twice the hot critical current is refused and nothing is written} -body {
-    set hot [dict get [wellsizer::limits::hot $limits] name]
-    lassign [size_with_peak low [expr {0.99 * 2.0 * [dict get [fresh] critical_$hot]}]] status written output
+# The greatest critical current over every corner the core is sized at
+proc greatest_critical {} {
+    set sizes [fresh]
+    tcl::mathfunc::max {*}[lmap corner [pulsegen_core::corners $::limits] {dict get $sizes critical_[dict get $corner name]}]
+}
+
+test pulsegen-4.1 {a peak just below twice the greatest critical current is refused and nothing is written} -body {
+    lassign [size_with_peak low [expr {0.99 * 2.0 * [greatest_critical]}]] status written output
     list $status $written [regexp {missed, nothing written: peak spike current} $output]
 } -result {1 0 1}
 
 # The peak is also the stand-in spike's I0, so a peak this low passes its own
 # budget and is then refused by the pulse budgets
-test pulsegen-4.2 {a peak just above twice the hot critical current passes that budget} -body {
-    set hot [dict get [wellsizer::limits::hot $limits] name]
-    lassign [size_with_peak high [expr {1.01 * 2.0 * [dict get [fresh] critical_$hot]}]] status written output
+test pulsegen-4.2 {a peak just above twice the greatest critical current passes that budget} -body {
+    lassign [size_with_peak high [expr {1.01 * 2.0 * [greatest_critical]}]] status written output
     list [regexp {peak spike current against twice the critical current at \S+ +\S+ mA +>= +\S+ mA +1\.0%} $output] \
         [regexp {missed, nothing written: least vpp} $output] [regexp {missed, nothing written: peak spike} $output] \
         $status $written
 } -result {1 1 0 1 0}
 
-# The study's coil, whose vpp falls under the amplitude row at the window's
-# low corner once the inductor's leads are counted
+# A quench share of 0.68, which meets every budget but whose vpp falls
+# under the amplitude row at the window's weak corner (183.1 mV)
 test pulsegen-4.3 {a design whose pulse misses a row in the window is refused and nothing is written} -body {
-    set design [variant $design_file [file join $work small_coil.tcl] {^set inductor_diameter .*$} {set inductor_diameter 140.0e-6}]
-    set out [file join $work small_coil]
-    lassign [wellsizer size pulsegen -cells pulsegen_core -design $design -out $out -work [file join $work small_coil runs]] status output
+    set design [variant $design_file [file join $work high_share.tcl] {^set quench_share .*$} {set quench_share 0.68}]
+    set out [file join $work high_share]
+    lassign [wellsizer size pulsegen -cells pulsegen_core -design $design -out $out -work [file join $work high_share runs]] status output
     list $status [file exists [file join $out pulsegen_core.sizes]] \
         [regexp {the pulse rows miss in the spike path's window, nothing written: slow_hot_low, I0 x0.8, I0 t0/VT x0.8 misses amplitude} $output]
 } -result {1 0 1}
 
 # Two runs that share a work folder
 
-# The second run starts, with a larger coil, once the first says it
+# The second run starts, with the spike cut earlier, once the first says it
 # has begun its critical-current search; the first must still give the fresh
 # sizes
 test pulsegen-5.1 {a run that shares its work folder with another gives the same sizes as one alone} -body {
@@ -281,7 +285,7 @@ test pulsegen-5.1 {a run that shares its work folder with another gives the same
     while {!$started && [gets $first line] >= 0} {
         set started [string match {*searching the critical current*} $line]
     }
-    set other [variant $design_file [file join $work other.tcl] {^set inductor_diameter .*$} {set inductor_diameter 180.0e-6}]
+    set other [variant $design_file [file join $work other.tcl] {^set spike_cut .*$} {set spike_cut 0.9e-9}]
     set second [open |[concat $tool -out [file join $work shared_second] -design $other {2>@1}] r]
     set results {}
     foreach channel [list $first $second] {
@@ -347,6 +351,51 @@ test pulsegen-7.1 {vpp and FWHM of the typical run against meas and the RMS enve
     list [expr {[ratio [dict get $figures vpp_mv] [expr {[dict get $second vpp] * 1e3}]] < 0.005}] \
         [expr {[ratio [dict get $figures fwhm_ns] [expr {[dict get $second width] * 1e9}]] < 0.10}]
 } -result {1 1}
+
+# The draw from VREG and the cut spike's charge in the same typical run,
+# read by ngspice over the written period: VSUP's mean current, and the
+# charge through a 0 V source in series with BTAIL less the rest current
+proc charge_reading {folder} {
+    set text [read_text [file join $folder deck.sp]]
+    if {[regsub -line {^BTAIL TAIL GND } $text "VSPIKE TAIL SPIKE 0\nBTAIL SPIKE GND " text] != 1} {
+        error "no BTAIL from TAIL to GND in $folder/deck.sp"
+    }
+    set reading {meas tran supply avg i(vsup)
+meas tran spike integ i(vspike)
+print supply spike
+}
+    # before the linearize, which leaves only vd and ivreg in the plot
+    if {![regsub {(\nlinearize vd ivreg\n)} $text "\n$reading\\1" text]} {
+        error "$folder/deck.sp has no `linearize vd ivreg` line to precede"
+    }
+    set run [file join $::work charge_reading]
+    file delete -force $run
+    return [wellsizer::spice::values [wellsizer::spice::run $run $text] {supply spike} "charge reading"]
+}
+
+test pulsegen-7.2 {the typical run's vreg_ma against ngspice's mean of the same run, within 0.5 %} -body {
+    set folder [typical_run]
+    set figures [wellsizer::pulse::measure [file join $folder pulse.txt]]
+    set second [charge_reading $folder]
+    # VSUP's current flows into its positive node, so VREG delivers its negative
+    list [expr {[dict get $second supply] < 0}] \
+        [expr {[ratio [dict get $figures vreg_ma] [expr {-[dict get $second supply] * 1e3}]] < 0.005}]
+} -result {1 1}
+
+# I0 t0 ln(1 + T / t0) up to the cut, and half the cut's height over its
+# fall, with t0 at 27 C the design's own
+test pulsegen-7.3 {the cut spike's charge against I0 t0 ln(1 + T / t0), within 1 %} -body {
+    set sizes [fresh]
+    set folder [typical_run]
+    set second [charge_reading $folder]
+    set i0 [dict get $sizes spike_peak_current]
+    set t0 [dict get $sizes spike_t0]
+    set cut [dict get $sizes spike_cut]
+    set period [expr {1.0 / [dict get $sizes clock_frequency]}]
+    set hand [expr {$i0 * $t0 * log(1.0 + $cut / $t0) + 0.5 * $i0 / (1.0 + $cut / $t0) * [dict get $sizes spike_cut_fall]}]
+    set simulated [expr {[dict get $second spike] - [dict get $sizes spike_rest_current] * $period}]
+    list [expr {[ratio $simulated $hand] < 0.01}] [format %.3g $hand]
+} -match glob -result {1 *}
 
 # Refusals before any simulation
 

@@ -515,4 +515,50 @@ test pulsegen_spike-5.2 {the spike path alone without the core's sizes is refuse
         [llength [glob -nocomplain -directory [file join $out runs] */*]]
 } -result {1 1 0 0}
 
+# The spike rows of signoff/pulsegen.toml against the committed core's sizes:
+# the window 20 % either side of I0 and I0 t0 / VT, and the rest current
+# under a third of the least critical current over the core's corners
+
+# {min max} of a [[spec]] row of the sign-off configuration
+proc row_bounds {name} {
+    set text [read_text [file join $::root signoff pulsegen.toml]]
+    set pattern "\\\[\\\[spec\\\]\\\]\nname = \"$name\"\n(.*?)\n\n"
+    if {![regexp $pattern $text -> body]} {
+        error "no spec row $name in signoff/pulsegen.toml"
+    }
+    set bounds {}
+    foreach key {min max} {
+        if {[regexp -line "^$key = (\\S+)$" $body -> value]} {
+            dict set bounds $key $value
+        }
+    }
+    return $bounds
+}
+
+test pulsegen_spike-9.1 {the window rows are 20 % either side of the core's I0 and I0 t0 / VT, to 0.05 %} -body {
+    set core [wellsizer::sizes::read $committed_sizes]
+    set i0 [expr {[dict get $core spike_peak_current] * 1e3}]
+    set kelvin [expr {[dict get $core spike_reference_temperature] + 273.15}]
+    set ctail [expr {[dict get $core spike_peak_current] * [dict get $core spike_t0] / (1.380649e-23 * $kelvin / 1.602176634e-19) * 1e12}]
+    set window [dict get $core spike_window]
+    set results {}
+    foreach {row nominal} [list spike_peak_current $i0 spike_peak_current_samples $i0 \
+            spike_tail_capacitance $ctail spike_tail_capacitance_samples $ctail] {
+        set bounds [row_bounds $row]
+        lappend results [expr {[ratio [dict get $bounds min] [expr {(1.0 - $window) * $nominal}]] < 5e-4
+            && [ratio [dict get $bounds max] [expr {(1.0 + $window) * $nominal}]] < 5e-4}]
+    }
+    set results
+} -result {1 1 1 1}
+
+test pulsegen_spike-9.2 {the rest current row is a third of the least critical current, rounded down to the microampere} -body {
+    set core [wellsizer::sizes::read $committed_sizes]
+    set least [tcl::mathfunc::min {*}[lmap corner [pulsegen_core::corners [wellsizer::limits::read $limits_file]] {
+        dict get $core critical_[dict get $corner name]
+    }]]
+    set third [expr {$least / 3.0 * 1e6}]
+    set bound [dict get [row_bounds spike_rest_current] max]
+    list [expr {$bound <= $third}] [expr {$bound > $third - 1.0}]
+} -result {1 1}
+
 cleanupTests

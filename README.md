@@ -90,7 +90,7 @@ The files of the top cell, `pulsegen`:
 |---|---|
 | `wellsizer size BLOCK` | for each cell of the block in name order, characterises the devices, sizes the cell, runs its testbench at every corner (the core's pulse testbench; the spike testbench at four clocks and over 20 mismatch samples), prints each budget with its margin and writes `blocks/BLOCK/CELL.sizes`; a cell may read the sizes of the cells before it. The top cell, named after the block, comes last and takes its testbench's settings from the others |
 | `wellsizer views BLOCK` | reads and checks every cell's sizes, then writes each cell's schematic, symbol, testbenches and models, and netlists the schematics into `build/BLOCK/` (a testbench, named `*_tb_*`, as a whole deck with a title line, beside the models it includes) |
-| `wellsizer measure pulse DIR` | reads the `pulse.txt` that a pulse testbench (the core's or the generator's) wrote in DIR, with the differential output `vd` and the current `ivreg` that VREG delivers, and prints `fc_ghz`, `bw10_mhz`, `fwhm_ns`, `vpp_mv` and `vreg_ma` (the mean of `ivreg` over the window, one clock period) as `name = value`; the sign-off command runs it as the testbench's post script |
+| `wellsizer measure pulse DIR` | reads the `pulse.txt` that a pulse testbench (the core's or the generator's) wrote in DIR, with the differential output `vd` and the current `ivreg` that VREG delivers, and prints `fc_ghz`, `bw10_mhz`, `fwhm_ns`, `vpp_mv`, `fwhm_end_ns` (the envelope's trailing half-level crossing, counted from the window's first sample) and `vreg_ma` (the mean of `ivreg` over the window, one clock period) as `name = value`; the sign-off command runs it as the testbench's post script |
 | `wellsizer measure spike DIR` | reads the `spike.txt` and `temperature.txt` that the spike testbench wrote in DIR, fits I0 / (1 + t/t0) from the peak to a tenth of it, and prints `i0_ma`, `t0_ps`, `ctail_pf` (I0 t0 / VT), `fit_error`, `charge_pc` and `rest_ua`; a fit error above 0.1 is refused as a poor fit |
 
 A cell's recipe is `blocks/BLOCK/BLOCK_PART.tcl`, or `blocks/BLOCK/BLOCK.tcl` for the top cell, in a namespace named after the cell, with its design choices (`choices`) and the procedures `size`, `check` and `views`. The tool finds the recipes by that name alone, so a new cell needs no change to the tool.
