@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design of the pulse generator was worked through twice, as written, before the parts it concerns were built. The first review ran short ngspice cases on the kit's models, and its findings were folded into the written design before any sizing. The second review was a reading of the written design and the specification, with nothing simulated. The first core, as it landed, was then tried as a new user would try it. When the design moved to a second core, a fresh review of the revised design gave findings 8 to 12, and building the second core turned up five more cases of its own. Findings 13 to 16 come from the review of the spike path and phase offset as designed, and findings 17 to 21 from a review of the spike path as first built. Findings 24 and 29 and cases 31 to 40 come from a second look at the sign-off flow and the tests after the spike path landed, and findings 22, 23, 25 to 28 and 30 from runs of the joined generator and a review of the generator's pulse end and power. Each finding is a row below, with the run or test that covers it in this project. A finding whose part is not built yet, or whose case still fails, names the row of ``signoff/pending`` that holds it open.
+The design of the pulse generator was worked through twice, as written, before the parts it concerns were built. The first review ran short ngspice cases on the kit's models, and its findings were folded into the written design before any sizing. The second review was a reading of the written design and the specification, with nothing simulated. The first core, as it landed, was then tried as a new user would try it. When the design moved to a second core, a fresh review of the revised design gave findings 8 to 12, and building the second core turned up five more cases of its own. Findings 13 to 16 come from the review of the spike path and phase offset as designed, and findings 17 to 21 from a review of the spike path as first built. Findings 24 and 29 and cases 31 to 40 come from a second look at the sign-off flow and the tests after the spike path landed, findings 22, 23, 25 to 28 and 30 from runs of the joined generator and a review of the generator's pulse end and power, and findings 41 to 44 from the review of the redesigned core. Each finding is a row below, with the run or test that covers it in this project. A finding whose part is not built yet, or whose case still fails, names the row of ``signoff/pending`` that holds it open.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - The critical current 4 VT / (k Rp) ignores the npn13G2's emitter and base resistance. On a 30 ohm tank the kit's models need about 7 mA to oscillate, and the 8 mA spike of the design as first written gave far less than the 200 mV amplitude row.
      - blocks the amplitude row
      - The load is coupled through a capacitive tap that steps 50 ohm up four times. wellsizer finds the critical current by constant-tail transients at every corner and refuses a peak spike current below twice the hot corner's critical current.
-     - ``pulsegen-3.1`` and ``pulsegen-3.2`` (transients 5 % above and below the reported critical current), ``pulsegen-4.1`` and ``pulsegen-4.2`` (peak just below and just above twice the hot critical current). The core's amplitude row ``core_amplitude`` holds in the signoff run on the stand-in spike, and the specification's row is pending (``pulsegen:spec:amplitude``).
+     - ``pulsegen-3.1`` and ``pulsegen-3.2`` (transients 5 % above and below the reported critical current), ``pulsegen-4.1`` and ``pulsegen-4.2`` (peak just below and just above twice the greatest critical current over the core's five corners). The core's amplitude row ``core_amplitude`` holds in the signoff run on the stand-in spike, and the specification's row is pending (``pulsegen:spec:amplitude``).
    * - 2
      - The power table counted the spike as a 0.3 ns rectangle, where the hyperbolic spike carries I0 t0 ln(1 + T/t0), 4.4 to 10 pC per pulse.
      - power margin and LDO load range
@@ -123,7 +123,7 @@ The first core, as it landed, was tried as a new user would try it. Every case b
    * - 4
      - The settling budget computed with the base resistance divided instead of multiplied, the loss budget taking the least of the other losses, and the fT sweep read one point off all passed ``make`` and the whole suite.
      - a wrong budget reads as met
-     - Each budget's figure and bound is tested against a hand calculation on a fixed sizes file, the loss budget with its largest loss first, in the middle and last, and the fT peak on synthetic sweeps. The three bugs are kept as patches that a test applies to a copy.
+     - Each budget's figure and bound is tested against a hand calculation on a fixed sizes file, the loss budget with its largest loss first, in the middle and last, and the fT peak on synthetic sweeps. The three bugs are kept as patches that a test applies to a copy. The third core's sizes drop the loss budget for the quench resistor's share of the tank conductance, and its mutant takes the share against the largest other loss instead of their sum.
      - ``budgets-1.1`` to ``budgets-3.8``, ``mutants-1.1`` to ``mutants-1.3``
    * - 5
      - Only the typical corner's critical current had a second simulation, and the tests compared with the committed sizes. A bug that exchanged the hot and cold corners' results passed the whole suite.
@@ -164,7 +164,7 @@ After the first core missed the pulse rows with the spike it was sized for (16 m
      - The spike network's node capacitance is fixed, so I0 t0 = C VT grows with absolute temperature, and with I0 held t0 runs from about 74 ps at -40 C to 113 ps at 85 C. Budgets set on one nominal shape would hold the core to a spike that no real spike path gives at hot or cold, and a check of the spike path against that shape would stop every real one.
      - margins set on an unreachable spike
      - The stand-in spike of the core's pulse testbench takes its t0 from the corner's absolute temperature with I0 held (``tau`` and ``ptat`` in the testbench's NGSPICE block), and the pulse budgets take the worst of t0 at 0.95, 1 and 1.05 of nominal at every corner. The core is also run at the four corners of the spike path's window, with I0 and I0 t0 / VT each 20 % high or low, and every pulse row must hold there. The spike path's own check on a fixed-capacitance spike fitted at -40 C and 85 C comes with the spike path.
-     - the pulse runs of ``wellsizer size pulsegen``, with ``pulse_budgets-1.1`` to ``pulse_budgets-5.14`` on synthetic run records and ``pulsegen-4.3`` through the whole command. The spike path's check is pending (``wellsizer:cell:spike_path``).
+     - the pulse runs of ``wellsizer size pulsegen``, with ``pulse_budgets-1.1`` to ``pulse_budgets-7.4`` on synthetic run records and ``pulsegen-4.3`` through the whole command. The spike path's check is pending (``wellsizer:cell:spike_path``).
    * - 9
      - Starting the clock steps the load on VREG from about 0.07 mA to 1.65 mA, and 200 pF of decoupling loses about 40 mV a clock period until a capless loop answers, so VREG leaves its 3 % band. No bench sees it, because the benches start near the operating point.
      - VREG leaves its band, pulses are lost
@@ -173,8 +173,8 @@ After the first core missed the pulse rows with the spike it was sized for (16 m
    * - 10
      - A quench budget written as the faulted FWHM against a fixed bound sits inside the 20 to 50 ps steps that the envelope's ripple makes between neighbouring designs, so a model update could stop CI.
      - CI stops on a step of the measurement
-     - The quench authority is the ratio of the FWHM with the quench resistor tripled to the nominal FWHM at the same t0, at least 1.3 at every corner, taken at the worst of t0 within 5 % either side.
-     - ``pulse_budgets-4.1`` to ``pulse_budgets-4.6`` (1.29 refused and 1.31 accepted at several corners and t0), ``pulse_budgets-4.7`` to ``pulse_budgets-4.9`` (the ratio is taken at the same t0, and missing runs stop the budgets), and the budget in ``wellsizer size pulsegen``
+     - The second core held the quench authority as a ratio, the FWHM with the quench resistor tripled over the nominal FWHM at the same t0, at least 1.3 at every corner. That ratio was met while the fault went uncaught (finding 22), so the third core budgets the faulted FWHM against the limit after all, with 10 % above it for the ripple's steps and 5 % at the window's edges. The ratio is still printed at every corner and kept in the sizes, and is no longer a gate.
+     - ``pulse_budgets-5.1`` to ``5.13`` for the faulted FWHM, ``pulse_budgets-7.1`` to ``7.4`` for the printed ratio (taken at the same t0, and a missing nominal run stops it)
    * - 11
      - Pulse rows measured on the core with an ideal spike would be recorded as the generator's, so a later miss by the real spike path would read as a regression and another circuit's figure would be claimed for the generator.
      - a false claim of a met row
@@ -204,12 +204,12 @@ Each case below failed on the way to the committed second core. The first two co
      - The second core's first point (140 um coil, share 0.70) came from an inductor model that counted the turns alone. The PCell's TopMetal1 leads, its underpass and four TopVia2 arrays of nine vias add 1.18 ohm, which takes Q at 140 um from 9.7 to 7.9 in the model. The sizing run then gave 196.5 mV at slow_hot_low at the window's low corner (I0 and I0 t0 / VT both 20 % low), under the amplitude row's 200 mV.
      - blocks the amplitude row at the edge of the spike path's window
      - The model counts the leads, underpass and vias from the kit's typical figures (TopMetal1 18 mohm per square and 2 um thick, 1.1 ohm per TopVia2). The coil grows to 160 um (1.565 nH, Q 8.41), whose least vpp across the window is 263.9 mV.
-     - ``inductor-2.4`` to ``inductor-2.7``, ``pulsegen-4.3`` (the 140 um coil refused by the window)
+     - ``inductor-2.4`` to ``inductor-2.7``; ``pulsegen-4.3`` keeps a design refused by the window through the whole command, now the third core at a share of 0.68
    * - 2
      - With the quench resistor tripled (88.6 to 265.8 ohm) and the core redrawn and extracted, the FWHM is 0.368, 0.392 and 0.344 ns at typical, slow_hot_low and fast_cold_high, under the 0.5 ns of ``core_envelope_fwhm``, so the ``[[fault]]`` entry ``quench_tripled`` is not caught. The fault still lengthens the extracted pulse 1.59 to 1.63 times.
      - a fault entry fails
      - None. At 160 um the shares 0.65 and 0.60 are refused by the quench-authority budget. At 140 um they lengthen the nominal pulse to 0.34 and 0.35 ns and keep only 19.5 % and 13.1 % on FWHM, and the faulted FWHM on the schematic still reads 0.489 and 0.499 ns. A design is never made weaker so that a fault gets caught, so the miss is listed.
-     - the signoff run at commit 1f75734 (faults open), held open by ``pulsegen:faults:quench_tripled``
+     - the signoff run at commit 1f75734 (faults open); closed by the third core, whose fault is caught (findings 22 and 41 to 44)
    * - 3
      - The analytic envelope droops toward a cut, so a pulse cut at the window's start on a zero of its carrier passed the measurement's end checks, and its figures were taken from a part of the pulse.
      - a cut pulse measured as whole
@@ -379,7 +379,7 @@ After the spike path landed, the sign-off flow and the tests were looked at agai
 Review of the generator's pulse end and power
 ---------------------------------------------
 
-After the second core and the spike path landed, a bench that joined the spike path's schematic to the core's extracted netlist and drove it from a 200 MHz sine, and short runs of the extracted core with an ideal spike, probed the core's quench fault and the generator's draw from VREG. Findings 22, 23 and 25 come from those runs, and their figures are theirs. The design was then revised, and the revision, as written before it was built, was given, with the requirements alone, to one fresh reviewer, who worked cases on a stand-in of its numbers: two npn13G2 with Nx 8 cross-coupled through 250 fF, 1 kohm base resistors at VREG plus and minus 50 mV, a 0.49 pF tank at 6.02 GHz with the coil, tap and base losses lumped (a Q of 5.06 without the quench resistor), a quench share of 0.60 (loaded Q 2.02) and an ideal 16 mA, 95 ps spike cut at 1 ns. Findings 26 to 28 and 30 come from that review. Findings 24 and 29 belong to the same numbering and are in the section above. The top cell and its pulse testbench are built now, so findings 23 and 25 are measured by the project. The core's redesign, the spike's cut and the LDO are not built, so findings 22, 26 to 28 and 30 stay open on the pending rows named.
+After the second core and the spike path landed, a bench that joined the spike path's schematic to the core's extracted netlist and drove it from a 200 MHz sine, and short runs of the extracted core with an ideal spike, probed the core's quench fault and the generator's draw from VREG. Findings 22, 23 and 25 come from those runs, and their figures are theirs. The design was then revised, and the revision, as written before it was built, was given, with the requirements alone, to one fresh reviewer, who worked cases on a stand-in of its numbers: two npn13G2 with Nx 8 cross-coupled through 250 fF, 1 kohm base resistors at VREG plus and minus 50 mV, a 0.49 pF tank at 6.02 GHz with the coil, tap and base losses lumped (a Q of 5.06 without the quench resistor), a quench share of 0.60 (loaded Q 2.02) and an ideal 16 mA, 95 ps spike cut at 1 ns. Findings 26 to 28 and 30 come from that review. Findings 24 and 29 belong to the same numbering and are in the section above. The top cell and its pulse testbench are built now, so findings 23 and 25 are measured by the project. The core's redesign is built too (section "Review of the redesigned core" below), which closes findings 22, 26 and 27. The spike path's cut and the LDO are not built, so findings 28 and 30 stay open on the pending rows named.
 
 .. list-table::
    :header-rows: 1
@@ -393,35 +393,70 @@ After the second core and the spike path landed, a bench that joined the spike p
    * - 22
      - The core's sizing holds the quench authority as a ratio, the faulted FWHM over the nominal one at least 1.3, which the second core meets at 1.59 to 1.63. Yet its extracted faulted FWHM is 0.344 to 0.393 ns, so the specification's fault goes uncaught. For every ideal spike from 12 to 20 mA with t0 from 95 to 150 ps the core's nominal FWHM stayed at 0.19 to 0.26 ns and the faulted one at or below 0.44 ns. The tank's loaded Q of about 1.0 sets the pulse's length, and its other losses cap what the fault can do.
      - a fault of the specification uncaught
-     - The core is to be redesigned so that the quench resistor takes most of the tank's loss: a loaded Q near 2, the other losses at a Q of 5 or more and a quench share of at least 0.6. The faulted FWHM is to be budgeted against the limit, at least 0.55 ns at the corner where it is longest, with the nominal FWHM still at most 0.40 ns. With the load tap's two MIMs changed in the extracted netlist to step the load up about six times, not retuned, a 16 mA spike cut at 1 ns gave 0.32 to 0.38 ns nominal and 0.47 to 0.545 ns faulted. Not built yet. On the generator's top cell the fault is now planted too (``quench_generator``) and not caught: the faulted FWHM on the schematic is 0.2954 to 0.4794 ns over the five corners.
-     - the fault run of ``doc/generator.rst``, section "Quench fault"; pending rows ``pulsegen:faults:quench_generator``, ``pulsegen:faults:quench_tripled`` and ``wellsizer:review:pulse_end``
+     - The core is to be redesigned so that the quench resistor takes most of the tank's loss: a loaded Q near 2, the other losses at a Q of 5 or more and a quench share of at least 0.6. The faulted FWHM is to be budgeted against the limit, at least 0.55 ns at the corner where it is longest, with the nominal FWHM still at most 0.40 ns. With the load tap's two MIMs changed in the extracted netlist to step the load up about six times, not retuned, a 16 mA spike cut at 1 ns gave 0.32 to 0.38 ns nominal and 0.47 to 0.545 ns faulted. Built as the third core: the load stepped up seven times, a 10 um coil and a share of 0.65 give Q_other 5.70 and a loaded Q of 2.0. Its extracted faulted FWHM is 0.596 to 0.690 ns at the five corners, so ``quench_tripled`` is caught, and on the generator's top cell ``quench_generator`` is caught at typical, slow_hot_low and slow and cold (0.604 to 0.781 ns).
+     - the sizing run's fault budgets (``doc/design.rst``, section "Pulse budgets and the window"), the faults ``quench_tripled`` and ``quench_generator`` in the signoff run; ``pulse_budgets-5.1`` to ``5.13``
    * - 23
      - The joined generator drew 2.64 mA from VREG at typical, 2.87 mA at slow_hot_low, 2.33 mA at fast_cold_high and 2.02 mA at slow and cold (200 MHz sine). With phase control and the LDO that is about 9.4 mW at 3.3 V and 10.3 mW at 3.6 V, above the power row's 9.8 mW at the hot high-supply crossing. The hyperbola's tail after the pulse carries 40 % of the spike's charge, and the spike path's own circuits take 1.06 mA (0.31 mA with the clock stopped).
      - the power row fails
-     - The spike is to be cut a fixed delay after its edge, after the faulted pulse has ended (an ideal 20 mA spike cut at 0.4 ns lowered the core's draw from 1.55 to 0.92 mA with its pulse unchanged), the higher-Q tank lowers the peak, and the spike path's own draw is budgeted at 0.45 mA. The generator's mean draw from VREG is held at 1.6 mA at every corner by the project's row ``draw_from_vreg`` on the pulse testbench, built now. It measures 2.022 to 3.339 mA on the top cell's schematic and misses at every corner.
+     - The spike is to be cut a fixed delay after its edge, after the faulted pulse has ended (an ideal 20 mA spike cut at 0.4 ns lowered the core's draw from 1.55 to 0.92 mA with its pulse unchanged), the higher-Q tank lowers the peak, and the spike path's own draw is budgeted at 0.45 mA. The generator's mean draw from VREG is held at 1.6 mA at every corner by the project's row ``draw_from_vreg`` on the pulse testbench, built now. With the third core and the spike path recalibrated to it, it measures 1.401 to 2.308 mA on the top cell's schematic and misses at every corner but slow and cold.
      - ``draw_from_vreg`` in the signoff run (``doc/generator.rst``, section "Draw from VREG"), ``generator-2.1`` and ``generator-2.2`` for the measurement; pending rows ``pulsegen:spec:draw_from_vreg/schematic``, ``pulsegen:spec:power`` and ``wellsizer:review:spike_cut``
    * - 25
      - The spike path's window was checked at the three corners of the limits file and at slow and cold, but not at fast and hot, a crossing that the specification's ranges allow. At ff, bcs and 85 C its peak was 27.9 mA with VREG at 1.455 V and 28.9 mA at 1.545 V, against the window's 24 mA, with a rest current of 0.46 mA, and the spike path itself drew 1.36 to 1.45 mA. The generator there drew 3.25 to 3.34 mA from VREG (vpp 505 mV, FWHM 0.204 ns), about 12.8 mW from 3.6 V with phase control and the LDO.
      - the spike rows and the power row fail at a crossing that no CI run saw
-     - Fast and hot (ff, bcs, 85 C, input supply 3.6 V) is a corner of ``signoff/pulsegen.toml`` beside slow and cold, so every testbench runs there. The signoff run gives a fitted I0 of 28.55 to 28.89 mA over the four clocks, a rest current of at most 464.4 uA and a draw from VREG of 3.339 mA, while the pulse rows hold on the schematic. The spike path is to be sized against fast and hot as well as slow and cold, which is not built yet.
+     - Fast and hot (ff, bcs, 85 C, input supply 3.6 V) is a corner of ``signoff/pulsegen.toml`` beside slow and cold, so every testbench runs there. With the spike path recalibrated to the third core's 14 mA, the signoff run gives a fitted I0 of 19.21 to 19.74 mA over the four clocks against the window's 16.8 mA, a rest current of at most 325.6 uA and a draw from VREG of 2.308 mA, while the pulse rows hold on the schematic. The spike path is to be sized against fast and hot as well as slow and cold, which is not built yet.
      - the fast_hot corner in the signoff run; pending rows ``pulsegen:spec:spike_peak_current/schematic``, ``pulsegen:spec:draw_from_vreg/schematic`` and ``wellsizer:review:spike_cut``
    * - 26
      - The revision held the nominal FWHM to 0.8 times the limit at every edge of the spike's window. At slow_hot_low the stand-in gave 0.357 ns with the nominal spike and 0.462 ns at the window's long edge (I0 20 % low, I0 t0 / VT 20 % high, so t0 1.5 times nominal), because the half level fell on a shoulder of the envelope, so the sizing would refuse the revision's own design point.
      - the sizing refuses the planned point
-     - The 0.8 budget holds on the nominal spike (t0 within 5 % either side), and at the window's edges every row holds its limit. That is how the landed core is sized, and the redesign keeps it.
-     - ``pulse_budgets-3.5`` (0.462 ns on the first and on the last window run is neither a budget miss nor a row miss); the redesign itself is pending as ``wellsizer:review:pulse_end``
+     - The 0.8 budget holds on the nominal spike (t0 within 5 % either side), and at the window's edges every row holds its limit. That is how the third core is sized. Its long window edge at slow_cold reads 0.463 ns against 0.366 ns with the nominal spike, and it is accepted.
+     - ``pulse_budgets-3.5`` to ``3.7`` (a window edge at 0.462 and 0.499 ns is neither a budget miss nor a row miss, at 0.501 ns a row miss, each on the first and on the last window run)
    * - 27
      - The faulted-FWHM budget was checked with the nominal spike only. At the window's short edge (I0 20 % high, I0 t0 / VT 20 % low) the stand-in's faulted FWHM was 0.502 ns at slow_hot_low and 0.482 ns at typical, caught by 2 ps, so a real spike inside the window can hide the fault.
      - the specification's fault can go uncaught
-     - At the corner where the faulted FWHM is longest it must also exceed 1.05 times the limit at each window edge, besides 1.1 times with the nominal spike. Not built yet.
-     - pending row ``wellsizer:review:pulse_end``
+     - At the corner where the faulted FWHM is longest it must also exceed 1.05 times the limit at each window edge, besides 1.1 times with the nominal spike. Built: the third core gives 0.651 ns with the nominal spike and 0.583 ns at the short edge at slow_cold on the schematic.
+     - ``pulse_budgets-5.6`` to ``5.11``; the sizing run
    * - 28
      - The revision's charge figure was wrong: I0 t0 ln(1 + T/t0) at 16 mA, 95 ps and a 1 ns cut is 3.7 pC, not 2.5 pC (the stand-in drew 3.9 pC at typical and 4.3 pC at slow_hot_low), so its power target (1.1 mA, 4.0 mW) and its claim to meet the 4.9 mW stretch row were false. In the stand-in the faulted envelope was still 28 % of its peak at 1 ns, and a 0.4 ns cut cut the faulted FWHM at slow_hot_low from 0.620 to 0.430 ns.
      - the power target is out of reach, and an early cut hides the fault
-     - The target is 1.0 mA for the tail and 1.5 mA (5.4 mW) in all, and the stretch row needs a peak near 12 mA. The cut comes after the faulted pulse's trailing half-level crossing at the window's long edge and the slowest corner, and is also checked where fast MOS meets slow HBT. Not built yet.
-     - pending rows ``wellsizer:review:spike_cut`` and ``wellsizer:review:pulse_end``
+     - The target is 1.0 mA for the tail and 1.5 mA (5.4 mW) in all, and the stretch row needs a peak near 12 mA. The cut comes after the faulted pulse's trailing half-level crossing at the window's long edge and the slowest corner, and is also checked where fast MOS meets slow HBT. The core's sizing checks its stand-in's cut at 1 ns against the latest faulted crossing, 0.781 ns, and its draw with a 14 mA spike is 0.954 mA at the most. The spike path's cut is not built yet.
+     - ``pulse_budgets-6.1`` to ``6.5``, ``pulsegen-7.3``; pending row ``wellsizer:review:spike_cut``
    * - 30
      - The LDO was to have a bleeder of about 1.5 mA, the landed generator's step between running and stopped. With the cut spike that step falls to about 0.7 to 1.0 mA, and the LDO study left only 2 mV of band at a 0.24 mA error, so a fixed bleeder would overshoot at clock stop.
      - VREG leaves its band at clock stop
      - The bleeder is to be sized from the simulated draw from VREG with the clock running and stopped at each corner. The running figure is ``vreg_ma`` of the pulse testbench, built now. Not built yet.
      - pending row ``wellsizer:cell:ldo``
+
+Review of the redesigned core
+-----------------------------
+
+The core's redesign, as written before it was built (a load tap stepped up about six times, a 10 um coil, a quench share of 0.65 and a 16 mA spike cut at 1 ns), was given with the requirements alone to one fresh reviewer. The reviewer sized that point with wellsizer, drew and extracted it with the project's scripts (1.44 nH, Q 12.44, 155.4 ohm) and ran the extracted netlist with 50 ohm loads, VREG at 1.5 V and an ideal spike of 16 mA and 95 ps with t0 following temperature, a 0.3 mA rest current and a 1 ns cut with a 20 ps fall. The faulted runs lengthened the quench rppd from 4.52 to 14.1 um (466 ohm). Headroom, range, quiet between pulses and the cut's fall showed no fault: the pair's collectors raised 0.3 V above the bases moved vpp by 0.4 % at most, fc stayed within 5.467 to 6.17 GHz and bw10 at or above 2272 MHz at every window edge and corner, constant-tail runs at 0.3 and 0.377 mA decayed below 1e-12 V at all five corners, and falls of 1 to 50 ps moved the FWHM by 0.3 ps at most. The design was built with the fixes below, and its figures are those of the sizing run in ``doc/design.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 41
+     - At a 0.3 mA rest current the extracted core drew 1.129 mA from VREG at slow_hot_low and 1.132 mA at fast_hot, over the 1.1 mA budget, because t0 is 113 ps at 85 C and the spike carries 4.14 pC. The cut must come after 0.85 ns, and for the draw it must come before 0.915 ns, so no delay fits.
+     - the core's draw budget fails
+     - The rest current is 0.2 mA and the peak 14 mA, with the cut at 1 ns. The sizing run's greatest draw is 0.954 mA (fast_hot, t0 x1.05, 15.3 % margin), and the latest faulted trailing half level comes 0.781 ns after the edge (slow_hot_low, long window edge), 28.1 % before the cut. The spread of a MOS delay over the corners belongs to the spike path's cut.
+     - the sizing run's draw and cut budgets; ``pulse_budgets-4.1`` to ``4.5`` and ``6.1`` to ``6.5``, ``pulsegen-7.2`` and ``7.3``; pending row ``wellsizer:review:spike_cut``
+   * - 42
+     - The rest current sets the faulted FWHM, because 0.3 mA is 25 to 50 % of the faulted core's critical current. From 0.3 to 0.1 mA the faulted FWHM at slow_hot_low with the nominal spike (t0 x0.95) fell from 0.661 to 0.561 ns, and at typical from 0.634 to 0.535 ns, while the nominal FWHM moved by 2 ps or less. A spike path whose rest current is low at a corner can therefore hide the fault there.
+     - costs margin on the fault budget
+     - The fault budgets run at the design's rest current, which the spike path copies. Its least rest current was 0.65 of the design's at slow_cold when it was sized for the second core, and is 0.74 to 0.78 of it now (147.9 to 155.9 uA). A study run of the committed core's faulted slow_cold runs at 0.13 mA (0.65 of 0.2 mA) gave 0.643 ns with the nominal spike and 0.541 ns at the short window edge, against 0.651 and 0.583 ns at 0.2 mA, still above the 0.55 and 0.525 ns budgets. The generator's own quench fault runs the spike path's real rest current.
+     - the study run (not committed); the fault ``quench_generator`` in the signoff run
+   * - 43
+     - At slow_cold on the window's long edge a second lobe of the envelope stood at 0.504 to 0.515 of the peak, with the dip before it just under half. Raising the quench resistor to 185 ohm made the FWHM jump to 0.4998 ns there, and to 0.4865 ns with the nominal spike at t0 x1.05. slow_cold was not a corner of the core's pulse runs, so only sign-off would have seen it.
+     - costs margin, and the sizing could not see it
+     - slow_cold and fast_hot are corners of the core's sizing now, both for the critical current and for every pulse run, so a jump shows as an FWHM over the 0.8 budget with the nominal spike or over the row at a window edge. The load tap of 8 was refused that way (0.468 ns at slow_cold, t0 x1.05). No separate budget on the second lobe is kept, because the jump it guards against is measured directly at every corner.
+     - the candidates table in ``doc/design.rst``, section "Design iteration"; ``pulse_budgets-3.1`` to ``3.7``
+   * - 44
+     - With the quench resistor tripled, the fast corners sit on the limit: 0.502 to 0.559 ns at fast_cold_high and 0.497 to 0.597 ns at fast_hot with the nominal spike, 0.487 and 0.482 ns at the short window edge.
+     - note
+     - The fault is caught by the row failing at some corner, and the budget holds it at the corner where the faulted pulse is longest. The faulted figures at every corner are printed by the sizing and given in ``doc/design.rst``, so which corners catch it is written down rather than claimed for all.
+     - the sizing run's quench table and the fault ``quench_tripled`` in the signoff run

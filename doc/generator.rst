@@ -5,7 +5,7 @@ The top cell ``pulsegen`` joins the two cells of the generator that are built: t
 
 Two parts of the generator are still missing, and the figures below say what stands in for them. Phase control is not built, so the top cell brings out BIASP and BIASN as ports and its pulse testbench drives them from bench sources, as the core's testbench does. The top cell has no layout yet, so its rows are held on its schematic, with the core's schematic inside it and not the core's extracted netlist. Both keep the specification's pulse rows open in ``signoff/pending``.
 
-Unless the text names another run, the figures below come from ``signoff run signoff/pulsegen.toml --only spec`` on the tree of commit 65e2369, called the signoff run below, and the quench fault's figures from ``signoff run signoff/pulsegen.toml --only faults`` on the same tree, called the fault run. Every run is fixed, so ``make test`` gives the same figures.
+Unless the text names another run, the figures below come from ``signoff run signoff/pulsegen.toml`` as ``make signoff`` ran it on the tree of commit 198f5f7, called the signoff run below, and the quench fault's figures from the fault runs of the same sign-off, called the fault run. They are those of the third core (``doc/design.rst``) and the spike path recalibrated to it. Every run is fixed, so ``make test`` gives the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ The deck runs 16.05 ns and writes the third period, from 11.05 ns to 16.05 ns, a
 
 The deck takes at most 10 ps steps with ``reltol`` at 1e-4, where the core's testbench takes 1 ps steps, since with the spike path's transistors a run with 1 ps steps took 88 s. Trial runs of the joined cells at typical (not committed) gave, against 1 ps steps, 0.06 % less fc, 0.7 % more FWHM and 0.45 % less vpp at 16 s a run. The draw from VREG agreed within 0.03 %.
 
-``vreg_ma`` is read twice in the tests. ``generator-2.1`` runs the testbench at typical with ngspice's own ``meas tran ... avg i(vsup)`` over the same window added, and holds the two within 0.5 % of each other, with the current that VREG delivers reading positive (2.645 mA in the signoff run). ``generator-2.2`` runs the same deck with the top cell replaced by 1.2 kohm from VREG and a Gaussian 6 GHz tone on OUTP, and reads 1.25 mA within 0.1 % and fc 6 GHz within 0.2 %. A record without the ``ivreg`` column, with a line short of it, or with a value that is not a number is refused with the file and line named (``pulse-6.8`` to ``pulse-6.13``).
+``vreg_ma`` is read twice in the tests. ``generator-2.1`` runs the testbench at typical with ngspice's own ``meas tran ... avg i(vsup)`` over the same window added, and holds the two within 0.5 % of each other, with the current that VREG delivers reading positive (1.830 mA in the signoff run). ``generator-2.2`` runs the same deck with the top cell replaced by 1.2 kohm from VREG and a Gaussian 6 GHz tone on OUTP, and reads 1.25 mA within 0.1 % and fc 6 GHz within 0.2 %. A record without the ``ivreg`` column, with a line short of it, or with a value that is not a number is refused with the file and line named (``pulse-6.8`` to ``pulse-6.13``).
 
 Figures
 -------
@@ -71,35 +71,35 @@ The specification's four pulse rows and the project's ``draw_from_vreg`` with th
      - vpp
      - draw from VREG
    * - typical
-     - 5.944 GHz
-     - 3942 MHz
-     - 0.2006 ns
-     - 427.1 mV
-     - 2.645 mA
+     - 6.133 GHz
+     - 2704 MHz
+     - 0.3191 ns
+     - 322.2 mV
+     - 1.830 mA
    * - slow_hot_low
-     - 5.639 GHz
-     - 3528 MHz
-     - 0.2278 ns
-     - 421.2 mV
-     - 2.867 mA
+     - 5.797 GHz
+     - 2413 MHz
+     - 0.4450 ns
+     - 317.9 mV
+     - 1.994 mA
    * - fast_cold_high
-     - 6.292 GHz
-     - 4426 MHz
-     - 0.1760 ns
-     - 388.4 mV
-     - 2.333 mA
+     - 6.503 GHz
+     - 3146 MHz
+     - 0.2804 ns
+     - 302.0 mV
+     - 1.602 mA
    * - slow_cold (ss, wcs, -40 C, VIN 2.7 V)
-     - 5.538 GHz
-     - 3574 MHz
-     - 0.2852 ns
-     - 239.0 mV
-     - 2.022 mA
+     - 5.770 GHz
+     - 2380 MHz
+     - 0.4697 ns
+     - 138.4 mV
+     - 1.401 mA
    * - fast_hot (ff, bcs, 85 C, VIN 3.6 V)
-     - 6.382 GHz
-     - 4782 MHz
-     - 0.1932 ns
-     - 548.0 mV
-     - 3.339 mA
+     - 6.486 GHz
+     - 3251 MHz
+     - 0.3005 ns
+     - 430.2 mV
+     - 2.308 mA
    * - limit
      - 5 to 7 GHz
      - at least 500 MHz
@@ -107,64 +107,21 @@ The specification's four pulse rows and the project's ``draw_from_vreg`` with th
      - at least 200 mV
      - at most 1.6 mA
 
-Every pulse row holds on the schematic at every corner, and so do the project's rows at 40 % and 60 % duty with a square clock (5.522 to 6.413 GHz, 3500 to 4856 MHz, 0.1757 to 0.2861 ns and 228.3 to 544.6 mV). The least margin is on the amplitude at slow and cold: 19.5 % with the sine and 14.2 % at 60 % duty, where extraction costs up to 15 %. The draw from VREG misses its 1.6 mA at every corner.
+Every pulse row holds on the schematic at every corner but slow and cold, where the amplitude is 138.4 mV against 200 mV. The spike path gives only 7.65 to 7.88 mA there against the 14 mA the core was sized for (the spike path's document, section "Recalibrated to the third core"), and the core's sizing saw 214.9 mV at slow and cold with I0 at 11.2 mA, the window's low edge. The core alone, with the nominal stand-in spike, keeps 256.1 mV at slow and cold on its extracted netlist. At 40 % and 60 % duty with a square clock the rows give 5.757 to 6.514 GHz, 2316 to 3251 MHz, 0.2809 to 0.4701 ns and 132.2 to 424.5 mV, and the amplitude misses at slow and cold in the same way. The FWHM at slow_hot_low and slow and cold (0.445 and 0.470 ns) is longer than the core's with the stand-in (0.384 and 0.385 ns extracted), because the spike path's spike is weaker and longer there (t0 128.5 and 140.1 ps). The draw from VREG misses its 1.6 mA at every corner but slow and cold.
 
-A study run of this change (not committed) put the core's extracted netlist from ``make`` in place of its schematic in the same testbench, at the same five corners:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 24 14 14 14 14 20
-
-   * - Corner, extracted core
-     - fc
-     - bw10
-     - FWHM
-     - vpp
-     - draw from VREG
-   * - typical
-     - 5.706 GHz
-     - 4056 MHz
-     - 0.2145 ns
-     - 393.9 mV
-     - 2.645 mA
-   * - slow_hot_low
-     - 5.387 GHz
-     - 3653 MHz
-     - 0.2440 ns
-     - 378.6 mV
-     - 2.866 mA
-   * - fast_cold_high
-     - 6.057 GHz
-     - 4585 MHz
-     - 0.1896 ns
-     - 360.7 mV
-     - 2.333 mA
-   * - slow_cold
-     - 5.358 GHz
-     - 3558 MHz
-     - 0.2881 ns
-     - 198.8 mV
-     - 2.022 mA
-   * - fast_hot
-     - 6.145 GHz
-     - 5115 MHz
-     - 0.2052 ns
-     - 505.0 mV
-     - 3.339 mA
-
-Extraction lowers fc by 0.18 to 0.25 GHz and vpp by 7 to 17 %. At slow and cold the amplitude falls to 198.8 mV, under the row's 200 mV, so the generator as built would miss the amplitude row there once its layout exists. The pending row of ``amplitude`` says so. The core's own rows, on its extracted netlist with the stand-in spike, hold at slow and cold (346.7 mV), because the real spike path gives only 10.7 to 11.3 mA there against the stand-in's 20 mA (the spike path's document, section "Figures").
+At the second core a study run put the core's extracted netlist in place of its schematic in this testbench and found extraction lowered fc by 0.18 to 0.25 GHz and vpp by 7 to 17 %. That study was not repeated for the third core, whose schematic already misses at slow and cold.
 
 Draw from VREG
 --------------
 
 The project's row ``draw_from_vreg`` holds the mean draw from VREG at 1.6 mA at every corner. The power row allows 9.8 mW from the 3.6 V input supply, 2.72 mA, and 2.18 mA with a fifth kept back as margin. Phase control (about 0.13 mA) and the LDO (about 0.08 mA) are estimated on top, which leaves 0.37 mA for the spread over crossings.
 
-The generator draws 2.645 mA at typical. The core's testbench at typical on the schematic (``make``) draws 1.556 mA with the stand-in spike, cut at the falling clock edge, and the spike path's own circuits draw 1.063 mA in its spike testbench, 2.619 mA together. The hyperbola's tail after the pulse carries charge that rings nothing, and the spike path's clock chain and speed-up capacitor switch with every edge. Cutting the spike a fixed delay after its edge, a tank of higher Q with a lower peak, and a spike path that draws 0.45 mA or less come with the redesigns of the core and the spike path (``wellsizer:review:pulse_end`` and ``wellsizer:review:spike_cut`` in ``signoff/pending``). Until then ``draw_from_vreg`` stays open with these figures, and the power row stays open until the bpm testbench and the LDO exist.
+The generator draws 1.830 mA at typical, against 2.645 mA with the second core. The core's testbench at typical on the schematic draws 0.856 mA with the stand-in spike, which is cut 1 ns after its edge, and the spike path's own circuits draw 0.703 mA in its spike testbench, 1.559 mA together. The rest is the spike path's own spike, which is still cut only at the falling clock edge: it carries 4.57 pC a period at typical against the stand-in's 3.28 pC, about 0.26 mA more at 200 MHz. Cutting the spike a fixed delay after its edge and a spike path that draws 0.45 mA or less come with the spike path's redesign (``wellsizer:review:spike_cut`` in ``signoff/pending``). Until then ``draw_from_vreg`` stays open with these figures, and the power row stays open until the bpm testbench and the LDO exist. With the 0.21 mA estimated for phase control and the LDO, the generator would take about 7.3 mW at typical and 9.1 mW at fast and hot from 3.6 V, under the power row's 9.8 mW.
 
 Quench fault
 ------------
 
-The ``[[fault]]`` entry ``quench_generator`` plants the same patch as the core's ``quench_tripled`` (the quench resistor tripled in the committed sizes, 88.6 to 265.8 ohm), redraws the views with ``make views SIZING=`` without sizing again, and expects ``envelope_fwhm`` to fail. The top cell simulates the core's redrawn schematic, so no layout is needed. In the fault run the faulted FWHM is:
+The ``[[fault]]`` entry ``quench_generator`` plants the same patch as the core's ``quench_tripled`` (the quench resistor tripled in the committed sizes, 166.8 to 500.4 ohm), redraws the views with ``make views SIZING=`` without sizing again, and expects ``envelope_fwhm`` to fail. The top cell simulates the core's redrawn schematic, so no layout is needed. In the fault run the faulted FWHM is:
 
 .. list-table::
    :header-rows: 1
@@ -176,34 +133,34 @@ The ``[[fault]]`` entry ``quench_generator`` plants the same patch as the core's
      - ratio
      - vpp, quench tripled
    * - typical
-     - 0.2006 ns
-     - 0.3338 ns
-     - 1.66
-     - 703.1 mV
+     - 0.3191 ns
+     - 0.6041 ns
+     - 1.89
+     - 495.1 mV
    * - slow_hot_low
-     - 0.2278 ns
-     - 0.4702 ns
-     - 2.06
-     - 684.4 mV
+     - 0.4450 ns
+     - 0.6703 ns
+     - 1.51
+     - 484.5 mV
    * - fast_cold_high
-     - 0.1760 ns
-     - 0.2954 ns
-     - 1.68
-     - 658.2 mV
+     - 0.2804 ns
+     - 0.4963 ns
+     - 1.77
+     - 460.1 mV
    * - slow_cold
-     - 0.2852 ns
-     - 0.4794 ns
-     - 1.68
-     - 465.4 mV
+     - 0.4697 ns
+     - 0.7812 ns
+     - 1.66
+     - 294.3 mV
    * - fast_hot
-     - 0.1932 ns
-     - 0.3148 ns
-     - 1.63
-     - 904.0 mV
+     - 0.3005 ns
+     - 0.4529 ns
+     - 1.51
+     - 630.3 mV
 
-The fault lengthens the pulse 1.63 to 2.06 times, but the longest faulted FWHM, 0.4794 ns at slow and cold, stays under the row's 0.5 ns, so the fault is not caught. The core's tank has a loaded Q of about 1.0, which sets the pulse's length, and its other losses (coil, load tap, base network) limit what tripling the quench resistor can do. The fault stays in ``signoff/pending`` with these figures until the core is redesigned so that the quench resistor takes most of the tank's loss. The signoff command reports the miss as "fails without the fault too", because the row's item ``envelope_fwhm`` fails for the missing layout with or without the fault, while its item ``envelope_fwhm/schematic`` passes in both.
+The faulted FWHM is over the row's 0.5 ns at typical, slow_hot_low and slow and cold, so ``envelope_fwhm/schematic`` fails and the fault is caught. At the fast corners it stays under the row, as the core's sizing predicts for the fast corners (``doc/design.rst``, section "Pulse budgets and the window"). The second core's fault reached only 0.4794 ns here.
 
 Fast and hot
 ------------
 
-Fast and hot (ff, bcs, 85 C, input supply 3.6 V, so VREG at 1.545 V) is a corner of ``signoff/pulsegen.toml`` beside slow and cold, for every testbench. The pulse rows hold there on the schematic (548.0 mV, 0.1932 ns). The spike path leaves its window there: its fitted I0 is 28.55 to 28.89 mA over the four clocks against the window's 24 mA, with a rest current of 456.8 to 464.4 uA, under the 670 uA of its row. The generator draws the most from VREG there, 3.339 mA. Both stay open in ``signoff/pending``. The core's rows on its extracted netlist with the stand-in spike hold at fast and hot (5.937 GHz, 5452 MHz, 0.2165 ns, 327.1 mV).
+Fast and hot (ff, bcs, 85 C, input supply 3.6 V, so VREG at 1.545 V) is a corner of ``signoff/pulsegen.toml`` beside slow and cold, for every testbench, and of the core's sizing. The pulse rows hold there on the schematic (430.2 mV, 0.3005 ns). The spike path leaves its window there: its fitted I0 is 19.21 to 19.74 mA over the four clocks against the window's 16.8 mA, with a rest current of 321.7 to 325.6 uA, under the 328 uA of its row. The generator draws the most from VREG there, 2.308 mA. Both stay open in ``signoff/pending``. The core's rows on its extracted netlist with the stand-in spike hold at fast and hot (6.002 GHz, 3425 MHz, 0.3247 ns, 261.5 mV).

@@ -5,7 +5,7 @@ The spike path turns each rising edge of CLK into the tail current that the osci
 
 The cell is built and sized at transistor level and signed off on its schematic. Its layout is not drawn yet (``wellsizer:layout:spike_path`` in ``signoff/pending``). The generator's top cell joins it to the core on their schematics (``doc/generator.rst``).
 
-Unless the text names another run, the figures below come from the run of ``wellsizer size pulsegen`` that wrote the committed ``pulsegen_spike.sizes`` (commit 38bc423), called the sizing run below. ``make`` gives the same sizes and figures, since every run is fixed. The sign-off figures come from ``signoff run signoff/pulsegen.toml`` on the tree of commit 3c32e68, called the signoff run below.
+Unless the text names another run, the figures in the sections after the next one come from the run of ``wellsizer size pulsegen`` at commit 38bc423, called the sizing run below, when the spike path was sized for the second core's 20 mA spike. The committed ``pulsegen_spike.sizes`` now holds its recalibration to the third core, described in the next section. ``make`` gives the same sizes and figures, since every run is fixed. The sign-off figures come from ``signoff run signoff/pulsegen.toml`` on the tree of commit 3c32e68, called the signoff run below.
 
 .. list-table::
    :header-rows: 1
@@ -26,6 +26,54 @@ Unless the text names another run, the figures below come from the run of ``well
    * - TAIL
      - output
      - the mirror's collectors, joined to the pair's emitters in the generator
+
+Recalibrated to the third core
+------------------------------
+
+The third core (``doc/design.rst``) is sized for a spike of 14 mA with t0 of 95 ps at 27 C, so I0 t0 / VT is 51.4 pF, and a rest current of 0.2 mA. The spike path reads both from the core's sizes and recalibrates itself. The reference is then 25 uA (two units of the delta-VBE cell's 12.5 uA), and the calibration at typical settles at a node capacitance of 5.51 pF and a speed-up share of 0.129. The spike itself is still cut at the falling clock edge, and the delayed reset and the cell's own draw budget come with its redesign (``wellsizer:review:spike_cut``).
+
+With the driver chain as it was (a taper of 3, which chose a 400 um driver PMOS), the recalibrated cell missed its own budget on the mean VREG current at fast_cold_high: 1.024 mA against the spike charge times the clock rate plus its bias currents, 0.955 mA. The spike's charge had fallen by a third, and the chain's switched capacitance had not. A smaller base for the driver's steps (140 um, which chose 280 um) passed that budget but left the least I0 over the samples at 11.17 mA, under the window's 11.2 mA. A taper of 4 chose a 200 um driver PMOS and passes every budget, and it is committed. These three were runs of ``wellsizer size pulsegen`` on this release's code, the first inside ``make`` and the other two with ``-cells "pulsegen_core pulsegen_spike"``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sine clock
+     - I0
+     - t0
+     - I0 t0 / VT
+     - Charge
+     - Rest current
+     - Mean VREG current
+   * - typical
+     - 13.89 mA
+     - 95.4 ps
+     - 51.23 pF
+     - 4.569 pC
+     - 230.9 uA
+     - 703.3 uA
+   * - slow_hot_low
+     - 13.30 mA
+     - 128.5 ps
+     - 55.35 pF
+     - 5.480 pC
+     - 241.2 uA
+     - 684.8 uA
+   * - fast_cold_high
+     - 12.71 mA
+     - 72.7 ps
+     - 45.96 pF
+     - 3.513 pC
+     - 202.3 uA
+     - 707.8 uA
+   * - slow_cold
+     - 7.88 mA
+     - 140.1 ps
+     - 54.90 pF
+     - 3.679 pC
+     - 150.0 uA
+     - 537.1 uA
+
+These come from the fresh sizing of ``make signoff`` on the tree of commit 198f5f7. The window is 11.2 to 16.8 mA and 41.1 to 61.7 pF. Over the four clocks the corners of the limits file hold it, with I0 from 12.71 to 13.89 mA, and 20 mismatch samples at typical give 11.73 to 16.31 mA (sigma 7.7 %) and 47.3 to 60.0 pF. At slow_cold I0 is 7.65 to 7.88 mA, 0.56 of the nominal against 0.67 at the second core's 20 mA, and it stays pending with fast_hot. The cell's mean VREG current with the sine clock fell from 1.063 to 0.703 mA at typical, most of it from the smaller driver.
 
 Circuit
 -------

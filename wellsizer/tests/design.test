@@ -85,4 +85,13 @@ test design-2.5 {sizes::require refuses zero} -body {
     wellsizer::sizes::require {a 1 b 0} {a b} sizes.file
 } -returnCodes error -result {sizes: sizes.file: b is 0, not a positive number}
 
+# The stand-in spike's cut must end within the half period the clock allows:
+# 200 MHz leaves 2.5 ns, so 2.44 ns with a 50 ps fall is taken, 2.46 ns not
+foreach {number cut status} {3.1 2.46e-9 1 3.2 2.44e-9 0} {
+    test design-$number "a spike cut at $cut s with its fall against half a clock period" -body {
+        set design [design cut_$number {^set spike_cut .*$} "set spike_cut $cut"]
+        list [catch {pulsegen_core::check_design $design cut.tcl} message] [string match {*spike_cut and spike_cut_fall*} $message]
+    } -result [list $status $status]
+}
+
 cleanupTests

@@ -561,4 +561,18 @@ test pulsegen_spike-9.2 {the rest current row is a third of the least critical c
     list [expr {$bound <= $third}] [expr {$bound > $third - 1.0}]
 } -result {1 1}
 
+test pulsegen_spike-9.3 {the project's corners that the core is sized at are those of signoff/pulsegen.toml} -body {
+    set text [read_text [file join $::root signoff pulsegen.toml]]
+    set corners {}
+    foreach {whole body} [regexp -all -inline {\[\[corner\]\]\n((?:[a-z]+ = [^\n]+\n)+)} $text] {
+        set corner {}
+        foreach {line key value} [regexp -all -inline -line {^([a-z]+) = (.+)$} $body] {
+            dict set corner $key [string trim $value \"]
+        }
+        lappend corners $corner
+    }
+    set expected [lmap corner $pulsegen_core::project_corners {lsort -stride 2 $corner}]
+    list [llength $corners] [expr {[lmap corner $corners {lsort -stride 2 $corner}] eq $expected}]
+} -result {2 1}
+
 cleanupTests
