@@ -335,7 +335,7 @@ The faulted FWHM is budgeted against the limit and not as a ratio to the nominal
      - 0.689 ns
      - 0.954 mA
 
-At the fast corners the faulted pulse is near the limit, and at the short window edge (I0 20 % high, I0 t0 / VT 20 % low) it is under it (0.463 to 0.502 ns at typical and the fast corners). The fault is therefore caught at typical and the slow corners and not claimed for the others.
+With the nominal spike the faulted pulse is over the limit at every corner, 0.535 ns at the least (fast_cold_high, t0 x1, on the schematic). At the short window edge (I0 20 % high, I0 t0 / VT 20 % low) it is 0.502 ns at typical and under the limit at the fast corners (0.466 and 0.463 ns), so a real spike at that edge would hide the fault there. The budget holds the window edges at slow_cold, where the faulted pulse is longest.
 
 The cut must come after the faulted pulse's trailing half level, or the cut and not the quench resistor ends the faulted pulse (design review, finding 28). The trailing crossing is measured in every faulted run, at every corner and window edge, and the latest must come before the cut. A cut that ends the pulse puts the crossing just after the cut, so it cannot pass this check. The draw from VREG is taken on the nominal spike, each run's mean over one clock period. At typical the tail's mean is the rest current and 3.28 pC a spike at 200 MHz, 0.856 mA from that expression, and the run at t0 x1 reads 0.856 mA. At fast_hot t0 is 113.4 ps, which puts 3.66 pC in a spike.
 
