@@ -453,7 +453,6 @@ proc ::pulsegen_core::pulse_runs {benches corners window folder} {
 
     set folders {}
     foreach item $plan {run output} [wellsizer::spice::batch $runs] {
-        lassign $item corner kind i0_scale ctail_scale t0_scale
         wellsizer::spice::values $output {} [where $item]
         lappend folders $run
     }
@@ -665,8 +664,7 @@ proc ::pulsegen_core::pulse_report {records} {
 # The quench fault at every corner: nominal and faulted FWHM at nominal t0,
 # their least ratio over t0, the least faulted FWHM at the window's edges
 # and the latest faulted trailing half level after the edge
-proc ::pulsegen_core::quench_report {records} {
-    set figures [pulse_figures $records]
+proc ::pulsegen_core::quench_report {records figures} {
     puts ""
     puts [format "%-16s %12s %12s %8s %14s %12s %10s" corner "FWHM ns" "faulted ns" "ratio" "edges least ns" \
         "faulted end" "VREG mA"]
@@ -760,8 +758,9 @@ proc ::pulsegen_core::size {design limits folder command} {
 
     puts "pulsegen_core: running the pulse bench at [llength [corners $limits]] corners"
     set records [pulse_runs $benches [corners $limits] [dict get $design spike_window] $folder]
+    set kept [pulse_figures $records]
     pulse_report $records
-    quench_report $records
+    quench_report $records $kept
     puts ""
     wellsizer::budget::check [pulse_budgets $records $limits [dict get $design spike_cut]]
     set misses [window_misses $records $limits]
@@ -769,7 +768,7 @@ proc ::pulsegen_core::size {design limits folder command} {
         fail "the pulse rows miss in the spike path's window, nothing written: [join $misses {; }]"
     }
     puts "every pulse row holds at every window run"
-    return [dict merge $sizes [pulse_figures $records]]
+    return [dict merge $sizes $kept]
 }
 
 # Views

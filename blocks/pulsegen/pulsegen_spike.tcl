@@ -21,7 +21,6 @@ namespace eval ::pulsegen_spike {
     variable duty_tolerance 0.03
     variable rail_tolerance 0.01
     variable gate_limit 1.65
-    variable rest_share 0.333333
     variable headroom_share 0.95
     variable driver_steps {1 2 4}
     variable driver_gain 0.1
@@ -507,7 +506,6 @@ proc ::pulsegen_spike::spike_budgets {sizes records limits core headroom} {
     variable duty_tolerance
     variable rail_tolerance
     variable gate_limit
-    variable rest_share
     set names [lmap corner [dict get $limits corners] {dict get $corner name}]
     set window [dict get $sizes spike_window]
     set i0 [expr {[dict get $sizes spike_peak_current] * 1e3}]
@@ -561,7 +559,7 @@ proc ::pulsegen_spike::spike_budgets {sizes records limits core headroom} {
         set group [select $records [list $name] 0]
         set most [extreme $group rest_ua max]
         lappend list [list "greatest rest current ([run_name $most]) against a third of the critical current" \
-            [expr {[dict get $most figures rest_ua] * 1e-6}] [expr {$rest_share * [dict get $core critical_$name]}] max A]
+            [expr {[dict get $most figures rest_ua] * 1e-6}] [expr {$::pulsegen_core::rest_share * [dict get $core critical_$name]}] max A]
         set temp [dict get [lindex $group 0] temp]
         set target [expr {[dict get $sizes rail_voltage] * ($temp + 273.15) / ([dict get $sizes spike_reference_temperature] + 273.15)}]
         foreach {sense record} [list min [extreme $group rail_v min] max [extreme $group rail_v max]] {
