@@ -632,7 +632,7 @@ Draw and power
 
 The core's draw from VREG with the stand-in spike is the tail's mean current, the rest current and one spike's charge at 200 MHz. On the extracted netlist it is 0.856, 0.930, 0.759, 0.758 and 0.932 mA at typical, slow_hot_low, fast_cold_high, slow_cold and fast_hot, against the second core's 1.556 mA at typical with a 20 mA spike cut at the falling clock edge. The budget of 1.1 mA leaves room for a spike at the window's high edge, which draws up to 1.079 mA (fast_hot, I0 and I0 t0 / VT both 20 % high, on the schematic).
 
-The generator's estimate follows from the measured draws. The spike path's own circuits draw 0.703 mA at typical in its spike testbench, and phase control and the LDO are estimated at 0.13 and 0.08 mA. With the core's 0.856 mA that is about 1.77 mA from the 3.6 V input, 6.4 mW, against the power row's 9.8 mW. The generator's pulse testbench measures 1.830 mA from VREG at typical and 2.308 mA at fast_hot, more than the sum, because the spike path still cuts its own spike at the falling clock edge (``doc/generator.rst``, section "Draw from VREG").
+The generator's estimate follows from the measured draws. The spike path's own circuits draw 0.703 mA at typical in its spike testbench, and phase control and the LDO are estimated at 0.13 and 0.08 mA. With the core's 0.856 mA that is about 1.77 mA from the 3.6 V input. The generator's pulse testbench measures 1.830 mA from VREG at typical and 2.308 mA at fast_hot, more than the sum, because the spike path still cuts its own spike at the falling clock edge (``doc/generator.rst``, section "Draw from VREG"). The spike path's and the generator's draws are third-period figures, taken while the spike path's rail and reset regulators still settle after the clock starts, and the settled draw is higher. With the settled draw and the 0.21 mA estimated for phase control and the LDO, the estimate at fast and hot is over the power row's 9.8 mW.
 
 Checks against second simulations
 ---------------------------------

@@ -69,7 +69,7 @@ Every case below holds for the design as written before it was built. Each conce
      - The speed-up capacitor passes no net charge, so the charge of each spike must come back through the parallel resistor while CLK is low. Referred to the tail that is at most the rest current, about 1.7 pC in 2.5 ns against the 4.4 pC a spike needs, so only the first pulse is strong. A shunt resistor that closes the gap makes the peak follow the clock's duty.
      - blocks the amplitude row after the first pulses
      - The speed-up capacitor is reset to a defined voltage by a switch in every low phase, the spike is sized from that charge, and the pulse bench also runs at 40 % and 60 % duty.
-     - the spike rows at 40 % and 60 % duty (I0 within 0.9 % of 50 % at the corners of the limits file), and the generator's pulse testbench at 40 % and 60 % duty, where the project's rows ``centre_frequency_duty``, ``bandwidth_10db_duty``, ``envelope_fwhm_duty`` and ``amplitude_duty`` hold on the top cell's schematic at every corner (228.3 mV at least, at slow_cold and 60 %) in the signoff run of ``doc/generator.rst``; they stay pending for the missing layout
+     - the spike rows at 40 % and 60 % duty (I0 within 0.9 % of 50 % at the corners of the limits file), and the generator's pulse testbench at 40 % and 60 % duty, where the project's rows ``centre_frequency_duty``, ``bandwidth_10db_duty``, ``envelope_fwhm_duty`` and ``amplitude_duty`` hold on the top cell's schematic at every corner but slow_cold in the signoff run of ``doc/generator.rst``. There the amplitude misses at both duties (138.6 and 132.2 mV at 40 % and 60 %), as it does with the sine clock, and is pending (``amplitude_duty/schematic``). All four stay pending for the missing layout
    * - 2
      - When the clock starts, the generator's load steps from 0.05 mA to about 1.1 mA, and VREG leaves its 3 % band within about 6 ns, long before a capless LDO responds. When the clock stops, the surplus current lifts VREG past 1.65 V. No listed figure covers either, and the benches preload the LDO.
      - thin-oxide overstress and lost pulses

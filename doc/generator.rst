@@ -22,13 +22,15 @@ Unless the text names another run, the figures below come from ``signoff run sig
      - substrate and ground
    * - CLK
      - input
-     - pulse clock, 200 MHz, a sine or a square wave from 0 to VREG
+     - pulse clock, 200 MHz, a sine or a square wave from 0 to VREG, held low until VREG is in its band
    * - BIASP, BIASN
      - input
      - the pair's base bias, VREG plus and minus half the phase offset; ports until phase control exists
    * - OUTP, OUTN
      - output
      - differential pulse into 100 ohm (50 ohm to ground on each side)
+
+A clock that runs through a fast power-up gives pulses outside the pulse rows, and a tail current far over its nominal, until the spike path's rail settles. That is why CLK is held low until VREG is in its band.
 
 Schematic
 ---------
@@ -69,7 +71,7 @@ The specification's four pulse rows and the project's ``draw_from_vreg`` with th
      - bw10
      - FWHM
      - vpp
-     - draw from VREG
+     - draw from VREG, third period
    * - typical
      - 6.133 GHz
      - 2704 MHz
@@ -107,7 +109,7 @@ The specification's four pulse rows and the project's ``draw_from_vreg`` with th
      - at least 200 mV
      - at most 1.6 mA
 
-Every pulse row holds on the schematic at every corner but slow and cold, where the amplitude is 138.4 mV against 200 mV. The spike path gives only 7.65 to 7.88 mA there against the 14 mA the core was sized for (the spike path's document, section "Recalibrated to the third core"), and the core's sizing saw 214.9 mV at slow and cold with I0 at 11.2 mA, the window's low edge. The core alone, with the nominal stand-in spike, keeps 256.1 mV at slow and cold on its extracted netlist. At 40 % and 60 % duty with a square clock the rows give 5.757 to 6.514 GHz, 2316 to 3251 MHz, 0.2809 to 0.4701 ns and 132.2 to 424.5 mV, and the amplitude misses at slow and cold in the same way. The FWHM at slow_hot_low and slow and cold (0.445 and 0.470 ns) is longer than the core's with the stand-in (0.384 and 0.385 ns extracted), because the spike path's spike is weaker and longer there (t0 128.5 and 140.1 ps). The draw from VREG misses its 1.6 mA at every corner but slow and cold.
+Every pulse row holds on the schematic at every corner but slow and cold, where the amplitude is 138.4 mV against 200 mV. The spike path gives only 7.65 to 7.88 mA there against the 14 mA the core was sized for (the spike path's document, section "Recalibrated to the third core"), and the core's sizing saw 214.9 mV at slow and cold with I0 at 11.2 mA, the window's low edge. The amplitude also fails, for the same reason, at the crossing of slow transistors with fast passives, cold and the low input supply (MOS ss, HBT wcs, rppd and MIM bcs, -40 C, VIN 2.7 V), with the core's schematic and with its extracted netlist inside the top cell. fc, bw10 and FWHM hold there. The core alone, with the nominal stand-in spike, keeps 256.1 mV at slow and cold on its extracted netlist. At 40 % and 60 % duty with a square clock the rows give 5.757 to 6.514 GHz, 2316 to 3251 MHz, 0.2809 to 0.4701 ns and 132.2 to 424.5 mV, and the amplitude misses at slow and cold in the same way. The FWHM at slow_hot_low and slow and cold (0.445 and 0.470 ns) is longer than the core's with the stand-in (0.384 and 0.385 ns extracted), because the spike path's spike is weaker and longer there (t0 128.5 and 140.1 ps). The draw from VREG misses its 1.6 mA at every corner but slow and cold.
 
 At the second core a study run put the core's extracted netlist in place of its schematic in this testbench and found extraction lowered fc by 0.18 to 0.25 GHz and vpp by 7 to 17 %. That study was not repeated for the third core, whose schematic already misses at slow and cold.
 
@@ -116,7 +118,7 @@ Draw from VREG
 
 The project's row ``draw_from_vreg`` holds the mean draw from VREG at 1.6 mA at every corner. The power row allows 9.8 mW from the 3.6 V input supply, 2.72 mA, and 2.18 mA with a fifth kept back as margin. Phase control (about 0.13 mA) and the LDO (about 0.08 mA) are estimated on top, which leaves 0.37 mA for the spread over crossings.
 
-The generator draws 1.830 mA at typical, against 2.645 mA with the second core. The core's testbench at typical on the schematic draws 0.856 mA with the stand-in spike, which is cut 1 ns after its edge, and the spike path's own circuits draw 0.703 mA in its spike testbench, 1.559 mA together. The rest is the spike path's own spike, which is still cut only at the falling clock edge: it carries 4.57 pC a period at typical against the stand-in's 3.28 pC, about 0.26 mA more at 200 MHz. Cutting the spike a fixed delay after its edge and a spike path that draws 0.45 mA or less come with the spike path's redesign (``wellsizer:review:spike_cut`` in ``signoff/pending``). Until then ``draw_from_vreg`` stays open with these figures, and the power row stays open until the bpm testbench and the LDO exist. With the 0.21 mA estimated for phase control and the LDO, the generator would take about 7.3 mW at typical and 9.1 mW at fast and hot from 3.6 V, under the power row's 9.8 mW.
+The generator draws 1.830 mA at typical, against 2.645 mA with the second core. The core's testbench at typical on the schematic draws 0.856 mA with the stand-in spike, which is cut 1 ns after its edge, and the spike path's own circuits draw 0.703 mA in its spike testbench, 1.559 mA together. The rest is the spike path's own spike, which is still cut only at the falling clock edge: it carries 4.57 pC a period at typical against the stand-in's 3.28 pC, about 0.26 mA more at 200 MHz. Cutting the spike a fixed delay after its edge and a spike path that draws 0.45 mA or less come with the spike path's redesign (``wellsizer:review:spike_cut`` in ``signoff/pending``). Until then ``draw_from_vreg`` stays open with these figures, and the power row stays open until the bpm testbench and the LDO exist. These draws are third-period figures, taken while the spike path's rail and reset regulators still settle after the clock starts, and the settled draw is higher. With the settled draw and the 0.21 mA estimated for phase control and the LDO, the estimate at fast and hot is over the power row's 9.8 mW.
 
 Quench fault
 ------------

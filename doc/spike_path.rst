@@ -43,7 +43,7 @@ With the driver chain as it was (a taper of 3, which chose a 400 um driver PMOS)
      - I0 t0 / VT
      - Charge
      - Rest current
-     - Mean VREG current
+     - Mean VREG current, third period
    * - typical
      - 13.89 mA
      - 95.4 ps
@@ -73,7 +73,7 @@ With the driver chain as it was (a taper of 3, which chose a 400 um driver PMOS)
      - 150.0 uA
      - 537.1 uA
 
-These come from the fresh sizing of ``make signoff`` on the tree of commit 198f5f7. The window is 11.2 to 16.8 mA and 41.1 to 61.7 pF. Over the four clocks the corners of the limits file hold it, with I0 from 12.71 to 13.89 mA, and 20 mismatch samples at typical give 11.73 to 16.31 mA (sigma 7.7 %) and 47.3 to 60.0 pF. At slow_cold I0 is 7.65 to 7.88 mA, 0.56 of the nominal against 0.67 at the second core's 20 mA, and it stays pending with fast_hot. The cell's mean VREG current with the sine clock fell from 1.063 to 0.703 mA at typical, most of it from the smaller driver.
+These come from the fresh sizing of ``make signoff`` on the tree of commit 198f5f7. The window is 11.2 to 16.8 mA and 41.1 to 61.7 pF. Over the four clocks the corners of the limits file hold it, with I0 from 12.71 to 13.89 mA, and 20 mismatch samples at typical give 11.73 to 16.31 mA (sigma 7.7 %) and 47.3 to 60.0 pF. At slow_cold I0 is 7.65 to 7.88 mA, 0.56 of the nominal against 0.67 at the second core's 20 mA, and it stays pending with fast_hot. The cell's mean VREG current over the third period with the sine clock fell from 1.063 to 0.703 mA at typical, most of it from the smaller driver. The cell draws more once its rail and reset regulators settle.
 
 Circuit
 -------
